@@ -1,0 +1,83 @@
+#------------------------------------------------------------------
+# Makefile  Clesta build, runs and tests
+#------------------------------------------------------------------
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/clesta.toml
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CORNERS  := tt ss_hot ss_cold ff_cold
+
+CORNER   ?= tt
+GAMMA    ?=
+PHASE    ?=
+
+export TMPDIR := /tmp
+
+.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract check clean
+
+all: build
+
+# Python packages the model, the load generator and the tests import
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: setup cosim synth
+
+# search RTL as a d_cosim library
+cosim: build/cosim/clesta_search.so
+
+build/cosim/clesta_search.so: rtl/clesta_search.sv rtl/cosim/clesta_search_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module clesta_search_cosim \
+	    ../../rtl/cosim/clesta_search_cosim.sv ../../rtl/clesta_search.sv > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	@# vlnggen names its library after a .v source; with .sv sources it writes ".so"
+	mv build/cosim/.so $@
+
+# search RTL onto kit cells, as a transistor netlist
+synth: build/synth/clesta_search.spice
+
+build/synth/clesta_search.spice: rtl/clesta_search.sv flow/synth.ys tools/netlist_spice.py
+	mkdir -p build/synth/lib
+	ln -sf $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/lib/typ.lib
+	yosys -q -l build/synth/yosys.log -s flow/synth.ys
+	$(PYTHON) tools/netlist_spice.py build/synth/clesta_search.json \
+	    $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --top clesta_search
+
+# committed load files
+loads: setup
+	$(PYTHON) -m model.loads nominal -o loads/nominal.spice
+	$(PYTHON) -m model.loads vswr10 -o loads/vswr10.spice
+
+# whole core at tt into the nominal load
+typ: build
+	$(SIGNOFF) sim $(CONFIG) nominal --corner tt
+
+# whole core at one load and corner
+loadpull: build
+	@test -n "$(GAMMA)" || { echo "loadpull: give GAMMA, e.g. GAMMA=0.82" >&2; exit 2; }
+	@test -n "$(PHASE)" || { echo "loadpull: give PHASE in degrees, e.g. PHASE=135" >&2; exit 2; }
+	mkdir -p build/loadpull
+	$(PYTHON) -m model.loads point --gamma '$(GAMMA)' --phase '$(PHASE)' --corner '$(CORNER)' \
+	    -o build/loadpull/load.spice
+	sed 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
+	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\nminutes = 60\n' \
+	    > build/loadpull/loadpull.toml
+	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
+
+model-sweep:
+	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1
+
+extract:
+	@echo "extract: the layout is not drawn yet (listed in signoff/pending)" >&2; exit 1
+
+# the project's tests
+check: build
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+*------------------------------------------------------------------
+* core_board.inc  supplies, drive, board parts and core
+*------------------------------------------------------------------
+
+* supplies, ramped together from 0 V
+Vvdd      vdd_src   0  pwl(0 0 200n {vdd})
+Rvdd      vdd_src   vdd  0.05
+Vvaux     vaux_src  0  pwl(0 0 200n {vaux})
+Rvaux     vaux_src  vaux 0.5
+Vref      vref_src  0  {1.0 + 0}
+Rref      vref_src  vref 100
+
+* control inputs through 50 ohm
+Vclk      clk_src   0  pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk      clk_src   clk 50
+Vrst      rst_src   0  pwl(0 0 600n 0 601n {vdd})
+Rrst      rst_src   rst_n 50
+Vrf       rf_src    0  pulse(0 {vdd} 500n 100p 100p {0.5/915e6 - 100p} {1/915e6})
+Rrf       rf_src    rf_in 50
+
+* feed coil and output filter, Q 25 at 915 MHz
+Vfeed     vdd       feed0 0
+Rfeed     feed0     feed1 1.4703
+Lfeed     feed1     sw    6.4n
+Rfilter   sw        filt1 9.8851
+Lfilter   filt1     filt2 43n
+Cfilter   filt2     ant_pad 0.70p
+Vant      ant_pad   ant   0
+
+* core
+Xcore vdd vaux 0 rf_in sw vref clk rst_n alarm code3 code2 code1 code0
++ clk_logic rst_logic above_hi above_lo code_logic3 code_logic2 code_logic1 code_logic0 alarm_logic
++ clesta_core
+
+* search logic through d_cosim, kit buffers on both sides in the core
+Ato_logic [clk_logic rst_logic above_hi above_lo] [d_clk d_rst d_hi d_lo] to_logic
+Asearch   [d_clk d_rst d_hi d_lo] [d_alarm d_code3 d_code2 d_code1 d_code0] search
+Afrom     [d_alarm d_code3 d_code2 d_code1 d_code0]
++         [alarm_logic code_logic3 code_logic2 code_logic1 code_logic0] from_logic
+.model to_logic   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model search     d_cosim simulation="$ROOT/build/cosim/clesta_search.so"
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+Calarm    alarm     0  20f

@@ -1,0 +1,145 @@
+vswr10: whole core from power-on at VSWR 10:1, model's worst phase
+*------------------------------------------------------------------
+* options
+*------------------------------------------------------------------
+.option method=gear maxord=2 reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+
+*------------------------------------------------------------------
+* sources, board, DUT
+*------------------------------------------------------------------
+.include $ROOT/benches/core_board.inc
+
+*------------------------------------------------------------------
+* load
+*------------------------------------------------------------------
+.include $ROOT/loads/vswr10.spice
+
+*------------------------------------------------------------------
+* control
+*------------------------------------------------------------------
+.control
+set num_threads=1
+save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xswitch.mid) v(xcore.xpower.xswitch.vcasc) v(code3) v(code2) v(code1) v(code0)
++ v(alarm) v(xcore.xpower.g3) v(xcore.xpower.g2) v(xcore.xpower.g1) v(xcore.xpower.g0)
++ v(xcore.xpower.xbank.n3) v(xcore.xpower.xbank.n2) v(xcore.xpower.xbank.n1) v(xcore.xpower.xbank.n0)
+tran 20p 3.3u 0 20p
+
+* settled power over 183 RF periods
+let p_load = v(ant) * i(vant)
+let p_feed = v(vdd) * i(vfeed)
+meas tran pout_w avg p_load from=3.1u to=3.3u
+meas tran pdc_w avg p_feed from=3.1u to=3.3u
+let pout_dbm = 10 * log10(pout_w / 1e-3)
+let drain_eff_pct = 100 * pout_w / pdc_w
+
+* peaks
+meas tran peak_v max v(sw)
+meas tran lv_drain_peak_v max v(xcore.xpower.xswitch.mid)
+meas tran vcasc_at_rf_v find v(xcore.xpower.xswitch.vcasc) at=500n
+meas tran vcasc_end_v find v(xcore.xpower.xswitch.vcasc) at=3.3u
+let cascode_vgd = v(sw) - v(xcore.xpower.xswitch.vcasc)
+let cascode_vgs = v(xcore.xpower.xswitch.vcasc) - v(xcore.xpower.xswitch.mid)
+meas tran cascode_vgd_v max cascode_vgd
+meas tran cascode_vgs_v max cascode_vgs
+
+* bank switch stress
+let vgd3 = v(xcore.xpower.xbank.n3) - v(xcore.xpower.g3)
+let vgd2 = v(xcore.xpower.xbank.n2) - v(xcore.xpower.g2)
+let vgd1 = v(xcore.xpower.xbank.n1) - v(xcore.xpower.g1)
+let vgd0 = v(xcore.xpower.xbank.n0) - v(xcore.xpower.g0)
+meas tran bank_vgd3_v max vgd3
+meas tran bank_vgd2_v max vgd2
+meas tran bank_vgd1_v max vgd1
+meas tran bank_vgd0_v max vgd0
+meas tran bank_vgs3_v max v(xcore.xpower.g3)
+meas tran bank_vgs2_v max v(xcore.xpower.g2)
+meas tran bank_vgs1_v max v(xcore.xpower.g1)
+meas tran bank_vgs0_v max v(xcore.xpower.g0)
+
+* last code change
+let last3 = 0
+let last2 = 0
+let last1 = 0
+let last0 = 0
+meas tran last3 when v(code3)=0.6 cross=last
+meas tran last2 when v(code2)=0.6 cross=last
+meas tran last1 when v(code1)=0.6 cross=last
+meas tran last0 when v(code0)=0.6 cross=last
+let settle = 0.6e-6
+if last3 > settle
+  let settle = last3
+end
+if last2 > settle
+  let settle = last2
+end
+if last1 > settle
+  let settle = last1
+end
+if last0 > settle
+  let settle = last0
+end
+let settle_us = settle * 1e6
+
+* final code and alarm
+meas tran c3 find v(code3) at=3.29u
+meas tran c2 find v(code2) at=3.29u
+meas tran c1 find v(code1) at=3.29u
+meas tran c0 find v(code0) at=3.29u
+meas tran alarm_end find v(alarm) at=3.29u
+let final_code = 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
+let alarm_final = alarm_end gt 0.6
+
+* settled peak over the last control cycle
+meas tran settled_peak_v max v(sw) from=3.2u to=3.3u
+
+* worst peak around a code update, and a trace of every cycle
+let step_peak = 0
+let cycle_peak = vector(33)
+let cycle_code = vector(33)
+let cycle = 0
+dowhile cycle < 33
+  let t_from = cycle*100e-9 + 45e-9
+  let t_to = cycle*100e-9 + 75e-9
+  if cycle > 5
+    meas tran step_max max v(sw) from=$&t_from to=$&t_to
+    if step_max > step_peak
+      let step_peak = step_max
+    end
+  end
+  let t_from = cycle*100e-9
+  let t_to = cycle*100e-9 + 99e-9
+  let t_code = cycle*100e-9 + 90e-9
+  meas tran cycle_max max v(sw) from=$&t_from to=$&t_to
+  meas tran b3 find v(code3) at=$&t_code
+  meas tran b2 find v(code2) at=$&t_code
+  meas tran b1 find v(code1) at=$&t_code
+  meas tran b0 find v(code0) at=$&t_code
+  let cycle_peak[cycle] = cycle_max
+  let cycle_code[cycle] = 8*(b3 gt 0.6) + 4*(b2 gt 0.6) + 2*(b1 gt 0.6) + (b0 gt 0.6)
+  let cycle = cycle + 1
+end
+wrdata cycles.txt cycle_peak cycle_code
+
+echo "peak_v = $&peak_v"
+echo "settle_us = $&settle_us"
+echo "lv_drain_peak_v = $&lv_drain_peak_v"
+echo "settled_peak_v = $&settled_peak_v"
+echo "final_code = $&final_code"
+echo "alarm = $&alarm_final"
+echo "pout_dbm = $&pout_dbm"
+echo "drain_eff_pct = $&drain_eff_pct"
+echo "step_peak_v = $&step_peak"
+echo "vcasc_at_rf_v = $&vcasc_at_rf_v"
+echo "vcasc_end_v = $&vcasc_end_v"
+echo "cascode_vgd_v = $&cascode_vgd_v"
+echo "cascode_vgs_v = $&cascode_vgs_v"
+echo "bank_vgd3_v = $&bank_vgd3_v"
+echo "bank_vgd2_v = $&bank_vgd2_v"
+echo "bank_vgd1_v = $&bank_vgd1_v"
+echo "bank_vgd0_v = $&bank_vgd0_v"
+echo "bank_vgs3_v = $&bank_vgs3_v"
+echo "bank_vgs2_v = $&bank_vgs2_v"
+echo "bank_vgs1_v = $&bank_vgs1_v"
+echo "bank_vgs0_v = $&bank_vgs0_v"
+.endc
+.end

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in
+it. Each finding below was worked as a concrete case, fixed in the plan and
+then carried into the circuits. The table gives the failing case, its
+severity, the fix (or the reason for none) and the run that covers it.
+
+1 Findings of the first review
+------------------------------
+
+The findings are listed in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a 75 ohm nominal load the Q 25 coils leave 10.1 dBm at ss_hot,
+       short of 11 dBm.
+     - serious
+     - Nominal load of 50 ohm and the network rescaled (6.4 nH feed, 2.4 pF at
+       sw, 43 nH and 0.70 pF filter, 3.3 ohm stack).
+     - nominal bench, pout_nominal at every corner
+   * - R2
+     - A 2.5 V peak puts 0.5 V on the detector follower, below the sg13_hv
+       threshold at ss_cold, so the reading floors near 4.3 V.
+     - serious
+     - An sg13_hv PMOS source follower lifts the tap ahead of the NMOS
+       follower, in the detector and in both replica paths (section 3).
+     - detector bench, vdet_2p5_v and error_v at every corner
+   * - R3
+     - The follower conducts only at the crest, so an equal replica reads
+       0.4 to 0.6 V low and the loop settles above 5.0 V.
+     - serious
+     - Each replica follower is scaled to the detector's crest current
+       density (section 3).
+     - detector bench, error_v; vswr10 bench at every corner
+   * - R4
+     - An off bank switch's drain follows 0.85 of the sw swing, so its
+       drain-gate reaches 4 V at a 5.0 V peak.
+     - serious
+     - A cap_cmim from each switch drain to vss of 0.5 of its bit, with the
+       off bank counted in the 2.4 pF.
+     - nominal and vswr10 benches, bank_vgd0_v to bank_vgd3_v
+   * - R5
+     - A rail-to-rail shifter on vaux puts 3.465 V on the bank gates at
+       ff_cold.
+     - serious
+     - The shifters run from a rail one PMOS drop below vaux.
+     - nominal and vswr10 benches, bank_vgs figures at ff_cold
+   * - R6
+     - With rf_in idle the search walks to code 0, and the next start peaks
+       at 5.3 to 5.6 V.
+     - serious
+     - rst_n is the transmit enable; code 15 is held while it is low, and the
+       shifters hold the bank on while vdd is absent or rst_n is low.
+     - every whole-core bench starts with rst_n low; logic bench (pending)
+   * - R7
+     - A binary carry (7 to 8) briefly sits near code 0 and peaks at 5.1 to
+       5.45 V at ff.
+     - serious
+     - Make before break in the level shifter: its falling edge is delayed
+       by more than 2 ns.
+     - nominal and vswr10 benches, step_peak_v
+   * - R8
+     - 30 pF on vcasc from a 50 uA divider is still near 0.3 V when the drive
+       starts.
+     - serious
+     - rf_in starts 300 ns after vaux, and the divider is sized for a 50 ns
+       time constant.
+     - nominal and vswr10 benches, vcasc_at_rf_v and cascode_vgd_v
+   * - R9
+     - A whole-core run takes 10 to 25 minutes, not 3 to 6.
+     - moderate
+     - Benches of 2.4 us and 3.3 us, faults aimed at the detector bench, and
+       one timed vswr10 run.
+     - timed vswr10 run at tt (README)
+   * - R10
+     - The detector error split left the divider error outside it.
+     - moderate
+     - The divider at 0.25 % inside a 2.5, 12, 10 and 5 mV split.
+     - detector bench, error_v at ss_hot and ss_cold
+   * - R11
+     - det_reset must outlast a bank step, and vdet carries twice the
+       kickback of each threshold.
+     - moderate
+     - Phase generator delay of 8 to 15 ns at every corner; hold capacitors
+       sized for under 1 mV of kickback.
+     - detector bench with both comparators strobing
+   * - R12
+     - The worst phase at VSWR 10:1 moves with the code.
+     - moderate
+     - The worst phase is the one where the model's run from power-on with
+       the loop on peaks highest.
+     - loads/vswr10.spice, written by model/loads.py
+
+A stopped clk freezes the code with no fail-safe. No clock monitor is asked
+for, so this stays a stated limitation of the datasheet.
+
+2 Findings of the second review
+-------------------------------
+
+The second review read the plan and the requirements without simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A high comparator that never reports passes every row, because no
+       bench needs the 4.7 V path.
+     - serious
+     - The detector bench counts latched decisions of both comparators that
+       are wrong while the true peak is more than 0.15 V from a threshold.
+     - detector bench, wrong_decisions (row detector_decisions)
+   * - S2
+     - No fast, hot corner, where the sg13_lv drain sits highest.
+     - serious
+     - Not fixed yet. The locked corners have no such corner, so the case is
+       listed open.
+     - signoff/pending (ff_hot_corner)
+   * - S3
+     - A model that ranks phases by settled peaks misses the first crest at
+       code 15 into a light load.
+     - serious
+     - The model integrates every load from power-on with zero coil current
+       at code 15 and ranks phases by the highest peak of the whole run.
+     - model/network.py; loads/vswr10.spice
+   * - S4
+     - Gamma at the sw pad makes half of the VSWR 10:1 loads need a negative
+       resistance.
+     - serious
+     - Gamma is referred to 50 ohm at the antenna side of the output filter,
+       with the Q 25 loss of L0 between that plane and sw, in the model and
+       in the benches.
+     - tests/test_loads.py; model/network.py

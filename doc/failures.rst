@@ -1,0 +1,5 @@
+Design failures
+===============
+
+Each entry gives the failure seen in simulation, its cause and the fix.
+

@@ -1,0 +1,24 @@
+*------------------------------------------------------------------
+* clesta_power.spice  driver, cascoded switch and tuning bank
+*------------------------------------------------------------------
+.subckt clesta_power vdd vaux vss rf_in sw rst_cells code3 code2 code1 code0
+
+* drive and switch
+Xdriver   rf_in gate vdd vss                        pa_driver
+Xswitch   sw gate vaux vss                          pa_switch
+
+* bank and its gate drivers
+Xbank     sw g3 g2 g1 g0 vss                        cap_bank
+Xshift3   code3 rst_cells g3 vdd vaux vss           level_shift
+Xshift2   code2 rst_cells g2 vdd vaux vss           level_shift
+Xshift1   code1 rst_cells g1 vdd vaux vss           level_shift
+Xshift0   code0 rst_cells g0 vdd vaux vss           level_shift
+
+* estimated wire loads
+Cw_sw     sw          vss  150f                     $ pad and sw bus
+Cw_gate   gate        vss  60f                      $ driver to switch
+Cw_g3     g3          vss  15f
+Cw_g2     g2          vss  15f
+Cw_g1     g1          vss  15f
+Cw_g0     g0          vss  15f
+.ends

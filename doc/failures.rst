@@ -1,5 +1,115 @@
 Design failures
 ===============
 
-Each entry gives the failure seen in simulation, its cause and the fix.
+Each entry gives the failure seen in simulation, its cause and the fix. The
+runs are the block benches under benches/blocks and the sign-off benches,
+at the corner named.
 
+1 Power stage
+-------------
+
+**sg13_lv drain above 1.5 V.** power_stage at code 0 read 1.74 V at tt and
+2.08 V at ff_cold. The kit's sg13_hv_nmos model has a gate resistance of
+about 35 ohm mm / W and an internal body network. At turn-off sw and mid
+rise together at about 23 V/ns while the cascode is still on, and about
+30 mA of gate charging current lifts the cascode's internal gate from 1.92
+to 3.09 V. The cascode keeps conducting and charges mid above vcasc itself,
+which is why more decoupling on the outer vcasc node, a longer channel and
+more fingers did not help. The fix has three parts: the cascode in 30
+fingers of 33 um, which lowers the model's body resistance; 1.8 pF of
+cap_cmim from mid to vss, which slows mid during the kick; and a divider
+whose lower leg ends in two diode-connected MOS devices, so vcasc follows
+the cascode threshold instead of vaux (1.72 to 1.83 V over corners).
+power_stage then read 1.30 V at tt and 1.47 V at ff_cold at code 0. The
+extra capacitance adds about 0.4 pF at sw on fast edges, which the shunt
+trim could not take back.
+
+**Level shifter too large for the whole-core run.** The first cell had 22
+transistors, four instances. A bit inverter whose pull-up runs through the
+delay resistor, a reset inverter and a latch on the limited rail now do the
+same in 14. Its first draft came up low with vdd absent, because the off
+stack held the latch node down; 150 fF from that node to the rail fixed it.
+
+**Cascode gate coupled to the switch gate.** Capacitive coupling of vcasc to
+the switch gate held mid at 1.36 V at ff_cold, but vcasc dipped to 1.26 V
+after turn-off and the gate load rose to 4.7 pF, so it was dropped.
+
+**Drain efficiency below the 60 % target.** Even an ideal 2.4 ohm resistor
+in place of the cascode gives only 55 to 56 % in power_stage, because the
+9.9 ohm loss of the filter coil alone caps the network near 84 %, and mid
+dumps about 4 mW into sw every cycle. The specification's 45 % is met at
+every corner on the schematic, with little margin at ss_hot.
+
+**Limited rail droop.** Charging a bank gate pulled the level shifter's rail
+down by about 0.3 V with a slow recovery. A wider diode and 10 pF of
+decoupling reduced it.
+
+**Bank gate low with vdd absent.** Floating vdd-domain nodes and coupling
+into the PMOS gates lifted the latch during the vaux ramp, so the bank
+turned off. The output now follows the latch node that the ramp pulls high,
+and the latch is made asymmetric.
+
+**Turn-off delay spread.** A weak delay PMOS and a high inverter threshold
+made the delay swing widely over corners, and the fall ended 7.6 ns after
+the code edge at ss_cold. A shorter delay resistor and a narrower latch
+pull-up in the 14-transistor cell bring it to 6.0 ns at ss_hot.
+
+**Bank unit too small.** 1.9 pF of series capacitance reached only q =
+1.154 at code 15, so the unit grew from 125 fF to 135 fF.
+
+2 Peak detector and thresholds
+------------------------------
+
+**Level shift slew-limited.** In the first cut the lift node sat 0.31 V
+below tap plus V_GS at a 5 V peak, because a large follower gate and 40 uA
+could not track the hump. A smaller follower, 61 uA of lift current and a
+feed-forward capacitor from sw to the lift node fixed it.
+
+**Tap loaded by the level shift.** Too many PMOS gates on the tap moved the
+reading by 32 to 49 mV. Fewer units and a trimmed bottom capacitor fixed it.
+
+**Hold node unsettled at the strobe.** The settling time is about
+C nVt / I, so the hold capacitor became 0.75 pF with about 4 uA of bleed.
+
+**Wrong hi decision near 4.9 V.** The detector bench found one wrong hi
+decision at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only
+about 8 mV above vth_hi. The replica followers are small (about 10 mV sigma
+each). Not fixed yet, so detector_decisions stays in signoff/pending.
+
+3 Comparator and phase generator
+--------------------------------
+
+**Comparator hysteresis.** A NAND SR latch loaded the latch nodes unequally,
+which gave more than 2 mV of hysteresis. Equal inverters on both nodes and
+a NOR SR latch fixed it.
+
+**Kickback of 40 fC.** The large StrongARM input pair kicked the inputs. A
+static preamplifier with 100 fF on its outputs brought it to about 1.3 fC.
+
+**Offset sigma of 5 to 6 mV.** The latch mismatch was only weakly divided by
+the preamplifier. Larger latch devices and a tail that holds at 1.2 V common
+mode brought it under 2.6 mV at every corner.
+
+**Output glitches.** Slow latch devices (L = 0.5 um) let both latch nodes
+dip near 0.4 V. L = 0.26 um and low-trip buffers fixed it.
+
+**det_reset delay spread of 2.0x.** The second starved stage switched at
+vdd minus the PMOS threshold, and the rppd and MIM corners moved together.
+Restoring inverters and MOS gate capacitors brought the spread to 1.3x.
+
+4 Whole core and benches
+------------------------
+
+**Whole-core run too slow.** The first vswr10 deck took 3 ms a time point
+with 350 points per RF period, so 3.3 us would have needed about an hour.
+reltol 1e-3 with vntol 1e-4, abstol 1e-10 and chgtol 1e-13 cut the points
+by half and the time by 2.4x, with the peak 14 mV lower over a 0.7 us run.
+
+**Series load capacitor of 1 F.** The first load files wrote an absent
+capacitor as 1 F, which stopped a run at 450 ns with a time step too small.
+Every load is now a series R-L-C whose spare element stays small in
+reactance.
+
+**Comparison read as a redirect.** `let x = a > b` in ngspice's control
+language is an output redirect, which voided the first nominal run at its
+end. The decks use `gt`.

@@ -13,7 +13,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract check clean
+.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -74,6 +74,17 @@ model-sweep:
 
 extract:
 	@echo "extract: the layout is not drawn yet (listed in signoff/pending)" >&2; exit 1
+
+# search logic: self-checking bench and reset test, in Icarus
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/bench benches/logic/clesta_search_tb.sv rtl/clesta_search.sv
+	vvp -n build/logic/bench
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset benches/logic/clesta_search_reset_tb.sv rtl/clesta_search.sv
+	vvp -n build/logic/reset
 
 # the project's tests
 check: build

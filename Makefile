@@ -64,7 +64,8 @@ loadpull: build
 	mkdir -p build/loadpull
 	$(PYTHON) -m model.loads point --gamma '$(GAMMA)' --phase '$(PHASE)' --corner '$(CORNER)' \
 	    -o build/loadpull/load.spice
-	sed 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
+	sed -e '1s#.*#loadpull: whole core from power-on at |Gamma| $(GAMMA), $(PHASE) deg, $(CORNER)#' \
+	    -e 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
 	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\nminutes = 60\n' \
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'

@@ -59,7 +59,40 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-RESULTS
+The figures below come from one run of ``.ci/run`` (``signoff run
+signoff/clesta.toml``) on 2026-12-21. All are from the schematic, with
+junction areas and estimated wire loads, at the four locked corners (tt;
+ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V,
+-40 C). VSWR 10:1 loads sit at the model's worst phase for each supply.
+The last column gives the specification's limit, or for the stress rows the
+device rating or the budget of the plan.
+
+================================== ========= ========= ========= ========= ========
+Parameter                          tt        ss_hot    ss_cold   ff_cold   Bound
+================================== ========= ========= ========= ========= ========
+Output power, 50 ohm (dBm)         12.65     11.43     12.41     13.53     11 min
+Drain efficiency, 50 ohm (%)       50.7      45.4      52.8      54.3      45 min
+Peak from power-on, 50 ohm (V)     4.37      3.74      4.10      4.96      5.0 max
+Peak from power-on, VSWR 10:1 (V)  4.99      4.75      4.87      5.30      5.0 max
+Settling, VSWR 10:1 (us)           1.35      2.05      1.75      1.15      3.0 max
+Final code, VSWR 10:1              7         0         3         9
+sg13_lv drain peak, VSWR 10:1 (V)  1.40      1.24      1.38      1.42      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)  3.19      2.96      2.98      3.54      3.3
+Off bank switch drain-gate (V)     2.73      2.60      2.67      2.42      3.0
+Bank gate high level (V)           2.78      2.67      2.47      2.90      3.0 max
+vcasc when rf_in starts (V)        1.74      1.74      1.83      1.72
+Detector reading error (V)         0.036     0.091     0.090     0.087     0.15 max
+vdet at a 2.5 V peak (V)           0.575     0.524     0.581     0.616
+Hi / lo threshold at sw (V)        4.74/4.44 4.79/4.49 4.76/4.46 4.77/4.47
+================================== ========= ========= ========= ========= ========
+
+The reading error over 10 fixed-seed mismatch samples at tt is at most
+0.129 V. The monitor and logic draw 136 uA at tt (current bench), of which
+the detector takes 47.5 uA, the replicas 39.0 uA, the ladder 15.0 uA and
+the logic 3.4 uA. The peak at VSWR 10:1 at ff_cold is the first crest after
+rf_in starts, at code 15, and misses the 5.0 V limit. The detector bench
+also found one wrong hi decision at ss_hot and two in ten mismatch samples.
+Both are listed open in signoff/pending.
 
 5 Curves
 --------
@@ -70,7 +103,11 @@ the highest point of each supply's curve.
 
 .. image:: plots/model_peak_vs_phase.png
 
-CYCLES_PLOT
+The vswr10 bench at tt is shown below cycle by cycle (schematic, the run
+above). The bank starts full, steps down while the reading is below 4.4 V
+and holds at code 7.
+
+.. image:: plots/vswr10_tt_cycles.png
 
 6 Limitations
 -------------

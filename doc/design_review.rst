@@ -31,15 +31,21 @@ The findings are listed in the order of the review.
      - A 2.5 V peak puts 0.5 V on the detector follower, below the sg13_hv
        threshold at ss_cold, so the reading floors near 4.3 V.
      - serious
-     - An sg13_hv PMOS source follower lifts the tap ahead of the NMOS
-       follower, in the detector and in both replica paths (section 3).
+     - An sg13_hv PMOS source follower, biased only while acquiring, lifts
+       the tap by about 0.95 V ahead of the NMOS follower, in the detector
+       and in both replica paths. A small capacitor from sw to the lift node
+       carries its RF current. At a 2.5 V peak vdet reaches 0.58 V at
+       ss_cold, so the follower conducts.
      - detector bench, vdet_2p5_v and error_v at every corner
    * - R3
      - The follower conducts only at the crest, so an equal replica reads
        0.4 to 0.6 V low and the loop settles above 5.0 V.
      - serious
-     - Each replica follower is scaled to the detector's crest current
-       density (section 3).
+     - Each replica follower runs at twice the detector's bleed with 1.31 um
+       against the detector's 8 um, a ratio of 12.2 at equal bleed (not the
+       planned 14). The width was found from two tt runs at 1.42 and 1.22 um
+       and interpolated. On the whole core the reading is still about 0.4 V
+       low (listed open).
      - detector bench, error_v; vswr10 bench at every corner
    * - R4
      - An off bank switch's drain follows 0.85 of the sw swing, so its
@@ -123,20 +129,26 @@ The second review read the plan and the requirements without simulating.
      - serious
      - The detector bench counts latched decisions of both comparators that
        are wrong while the true peak is more than 0.15 V from a threshold.
-     - detector bench, wrong_decisions (row detector_decisions)
+       It found one wrong hi decision at ss_hot and two in ten mismatch
+       samples, which stay open.
+     - detector bench, wrong_decisions (rows detector_decisions and
+       detector_decisions_mismatch)
    * - S2
      - No fast, hot corner, where the sg13_lv drain sits highest.
      - serious
      - Not fixed yet. The locked corners have no such corner, so the case is
-       listed open.
+       listed open. At ff_cold the drain now reads 1.42 V at VSWR 10:1.
      - signoff/pending (ff_hot_corner)
    * - S3
      - A model that ranks phases by settled peaks misses the first crest at
        code 15 into a light load.
      - serious
      - The model integrates every load from power-on with zero coil current
-       at code 15 and ranks phases by the highest peak of the whole run.
-     - model/network.py; loads/vswr10.spice
+       at code 15 and ranks phases by the highest peak of the whole run. The
+       case held: at ff_cold the transistors reach 5.30 V at that first
+       crest where the model, with first-cut stage figures, predicts 4.82 V.
+       Corners that share a supply also share one phase.
+     - vswr10 bench at ff_cold (vswr10_peak, pending)
    * - S4
      - Gamma at the sw pad makes half of the VSWR 10:1 loads need a negative
        resistance.

@@ -100,6 +100,22 @@ Restoring inverters and MOS gate capacitors brought the spread to 1.3x.
 4 Whole core and benches
 ------------------------
 
+**First crest above 5.0 V at ff_cold.** The vswr10 bench at ff_cold read
+5.30 V, with the cascode's gate-drain at 3.54 V, at the first crest after
+rf_in starts. The bank is full (code 15) and the load is the high-impedance
+phase of 10 deg, where the model predicts only 4.82 V. The feed coil charges
+from zero for a whole half period, and the model's stage figures (first-cut
+on-resistance and capacitance) understate that crest. Not fixed yet, so
+vswr10_peak stays in signoff/pending with this figure as its first attempt.
+
+**Detector reads low on the mismatched waveform.** At tt the loop removed a
+step at code 8 with a true cycle peak of 4.76 V, and then held code 7 at
+4.83 V, so in the core the reading sits about 0.4 V below the peak. The
+peak of 4.99 V at tt is the crest after that step. The detector bench
+drives a half-sine hump, on which the reading is within 0.04 V, so the
+replica scaling fits that shape and not the sharper crest of a mismatched
+class-E drain. Not fixed yet; it is listed in signoff/pending.
+
 **Whole-core run too slow.** The first vswr10 deck took 3 ms a time point
 with 350 points per RF period, so 3.3 us would have needed about an hour.
 reltol 1e-3 with vntol 1e-4, abstol 1e-10 and chgtol 1e-13 cut the points

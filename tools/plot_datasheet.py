@@ -42,16 +42,22 @@ def model_plot(path):
     figure.savefig(path)
 
 
+CYCLES = 33
+
+
 def cycles_plot(trace, path):
     data = np.loadtxt(trace)
-    if data.ndim != 2 or data.shape[1] < 4:
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < CYCLES:
         raise SystemExit(f"plot_datasheet: {trace} has no cycle trace")
+    # wrdata pads the vectors to the length of the time scale
+    data = data[:CYCLES]
     # wrdata writes a scale column before each vector
     peak = data[:, 1]
     code = data[:, 3]
     time_us = np.arange(len(data)) * 0.1
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.step(time_us, peak, where="post", label="cycle peak")
+    axis.set_ylim(0, 5.5)
     axis.axhline(5.0, color="k", linewidth=0.8, linestyle="--")
     axis.set_xlabel("time from power-on (us)")
     axis.set_ylabel("sw peak in the cycle (V)")

@@ -1,12 +1,15 @@
 # Clesta
 
 Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
-SG13G2. It delivers 13 dBm into a 50 ohm antenna from a 1.2 V supply and
-keeps its switch node at or below 5.0 V for any antenna up to VSWR 10:1. A
-fixed-tuned class-E stage into such a mismatch sees its switch peak exceed five
-times VDD. Clesta instead lowers the relative resonance q of its switch network
-with a four-bit switched-capacitor bank, driven by a peak detector, two
-StrongARM comparators and a SystemVerilog search with a dead zone.
+SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
+supply and to keep its switch node at or below 5.0 V for any antenna up to
+VSWR 10:1. The schematic delivers 12.65 dBm at tt and holds the VSWR 10:1
+peak to 4.99 V at tt, but the first crest at ff_cold still reaches 5.30 V
+(section 2). A fixed-tuned class-E stage into such a mismatch sees its
+switch peak exceed five times VDD. Clesta instead lowers the relative
+resonance q of its switch network with a four-bit switched-capacitor bank,
+driven by a peak detector, two StrongARM comparators and a SystemVerilog
+search with a dead zone.
 
 The circuits are hand-written SPICE subcircuits on the PDK's devices
 (sg13_lv, sg13_hv, cap_cmim, rppd). The feed coil and the output filter are
@@ -33,7 +36,29 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` (that is, `signoff run
+signoff/clesta.toml`) on 2026-12-21. Every figure is from the schematic
+(transistors with junction areas and estimated wire loads), since no layout
+is drawn yet. The logic figures come from the RTL and its routed netlist.
+
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Output power, nominal load | 11 dBm min | 11.43 dBm (13.53 at ff_cold) | ss_hot | schematic, nominal bench | met |
+| Drain efficiency, nominal load | 45 % min | 45.4 % (54.3 at ff_cold) | ss_hot | schematic, nominal bench | met |
+| Peak from power-on, nominal load | 5.0 V max | 4.96 V | ff_cold | schematic, nominal bench | met |
+| Peak from power-on, VSWR 10:1 | 5.0 V max | 5.30 V (4.75 to 4.99 V elsewhere) | ff_cold | schematic, vswr10 bench | missed, pending |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.99 V | tt | schematic, vswr10 bench | met |
+| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot | schematic, vswr10 bench | met |
+| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.42 V | ff_cold | schematic, vswr10 bench | met |
+| Detector reading error, 2.5 to 5.0 V | 0.15 V max | 0.091 V | ss_hot | schematic, detector bench | met |
+| Same with mismatch, 10 fixed seeds | 0.15 V max | 0.129 V | tt | schematic, detector bench | met |
+| Monitor and logic current | 300 uA max | 136 uA | tt | schematic, current bench | met |
+| Wrong comparator decisions (project row) | 0 | 1 | ss_hot, and 2 of 10 samples | schematic, detector bench | missed, pending |
+| Loop sweep, model agreement | | not measured | | model bench not built | pending |
+
+One vswr10 run at tt took 1137 s (19 minutes) of one thread, with eight
+whole-core runs side by side on eight cores. The whole `.ci/run` took 27
+minutes of wall time.
 
 ## 3 Use
 

@@ -113,6 +113,7 @@ and holds at code 7.
 -------------
 
 A stopped clk freezes the code, because the specification asks for no
-clock monitor. Detector errors are untrimmed. The sg13_lv drain limit and
-the fast, hot corner, the model bench, the logic flow and the layout are not
-closed yet; signoff/pending lists each with its reason.
+clock monitor. Detector errors are untrimmed. In the whole core the detector
+reads about 0.4 V low on the mismatched class-E waveform, and the first
+crest at ff_cold exceeds 5.0 V. The fast, hot corner, the model bench and
+the layout are not done yet. signoff/pending lists each with its reason.

@@ -54,11 +54,16 @@ is drawn yet. The logic figures come from the RTL and its routed netlist.
 | Same with mismatch, 10 fixed seeds | 0.15 V max | 0.129 V | tt | schematic, detector bench | met |
 | Monitor and logic current | 300 uA max | 136 uA | tt | schematic, current bench | met |
 | Wrong comparator decisions (project row) | 0 | 1 | ss_hot, and 2 of 10 samples | schematic, detector bench | missed, pending |
+| Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
+| Reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
+| Setup and hold slack, 5 % derate | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
+| Routing violations | 0 | 0 | | stock flow | met |
 | Loop sweep, model agreement | | not measured | | model bench not built | pending |
 
 One vswr10 run at tt took 1137 s (19 minutes) of one thread, with eight
-whole-core runs side by side on eight cores. The whole `.ci/run` took 27
-minutes of wall time.
+whole-core runs side by side on eight cores. The whole `.ci/run` took 29
+minutes of wall time, and ended SIGNOFF OPEN: every failing row stands in
+signoff/pending.
 
 ## 3 Use
 
@@ -77,6 +82,8 @@ Further targets:
 | `make loads` | regenerates loads/nominal.spice and loads/vswr10.spice with the model's worst phase at each corner |
 | `make model-sweep CORNER=ff_cold` | not built yet (listed in signoff/pending) |
 | `make extract` | not built yet (listed in signoff/pending) |
+| `make logic-bench`, `make logic-reset` | the search RTL's self-checking bench and reset test in Icarus |
+| `bash flow/run_flow.sh` | the search logic through the stock OpenROAD flow, timed at the slow and fast corners |
 
 Gamma is referred to 50 ohm at the antenna side of the output filter, so the
 loss of L0 always lies between that plane and sw. The load generator
@@ -102,9 +109,10 @@ The files are laid out as below.
 |---|---|
 | spice/ | one subcircuit a block, and the cores clesta_power, clesta_monitor and clesta_core |
 | rtl/ | clesta_search.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks (nominal, vswr10, detector, current) and block benches |
+| benches/ | the sign-off decks (nominal, vswr10, detector, current), block benches and logic benches |
 | loads/ | generated antenna loads, written by model/loads.py |
 | model/ | the numpy class-E model and the load generator |
-| flow/, tools/ | synthesis script and the netlist writer for the kit cells |
+| flow/ | synthesis scripts, the stock-flow settings and the timing script |
+| tools/ | the netlist writer for the kit cells and the datasheet plots |
 | doc/ | datasheet, design review and design failures |
 | tests/ | pytest tests, planted faults |

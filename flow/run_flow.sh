@@ -5,6 +5,7 @@
 set -euo pipefail
 root=$(pwd)
 work=$root/build/flow
+: "${FLOW_HOME:=/opt/orfs/flow}"
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 derate=5
 export TMPDIR=/tmp

@@ -2,10 +2,11 @@
 # Makefile  Clesta build, runs and tests
 #------------------------------------------------------------------
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF  ?= signoff
 CONFIG   := signoff/clesta.toml
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CORNERS  := tt ss_hot ss_cold ff_cold
+CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
 CORNER   ?= tt
 GAMMA    ?=

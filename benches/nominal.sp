@@ -19,9 +19,9 @@ nominal: whole core from power-on into the 50 ohm nominal load
 *------------------------------------------------------------------
 .control
 set num_threads=1
-save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xswitch.mid) v(xcore.xpower.xswitch.vcasc)
+save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpower.vcasc)
 + v(code3) v(code2) v(code1) v(code0) v(xcore.xpower.g3) v(xcore.xpower.g2) v(xcore.xpower.g1) v(xcore.xpower.g0)
-+ v(xcore.xpower.xbank.n3) v(xcore.xpower.xbank.n2) v(xcore.xpower.xbank.n1) v(xcore.xpower.xbank.n0)
++ v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
 tran 20p 2.4u 0 20p
 
 * settled power over 183 RF periods
@@ -34,14 +34,14 @@ let drain_eff_pct = 100 * pout_w / pdc_w
 
 * peaks and stress
 meas tran peak_v max v(sw)
-meas tran lv_drain_peak_v max v(xcore.xpower.xswitch.mid)
-meas tran vcasc_at_rf_v find v(xcore.xpower.xswitch.vcasc) at=500n
-let cascode_vgd = v(sw) - v(xcore.xpower.xswitch.vcasc)
+meas tran lv_drain_peak_v max v(xcore.xpower.xstage.mid)
+meas tran vcasc_at_rf_v find v(xcore.xpower.vcasc) at=500n
+let cascode_vgd = v(sw) - v(xcore.xpower.vcasc)
 meas tran cascode_vgd_v max cascode_vgd
-let vgd3 = v(xcore.xpower.xbank.n3) - v(xcore.xpower.g3)
-let vgd2 = v(xcore.xpower.xbank.n2) - v(xcore.xpower.g2)
-let vgd1 = v(xcore.xpower.xbank.n1) - v(xcore.xpower.g1)
-let vgd0 = v(xcore.xpower.xbank.n0) - v(xcore.xpower.g0)
+let vgd3 = v(xcore.xpower.xstage.n3) - v(xcore.xpower.g3)
+let vgd2 = v(xcore.xpower.xstage.n2) - v(xcore.xpower.g2)
+let vgd1 = v(xcore.xpower.xstage.n1) - v(xcore.xpower.g1)
+let vgd0 = v(xcore.xpower.xstage.n0) - v(xcore.xpower.g0)
 meas tran bank_vgd3_v max vgd3
 meas tran bank_vgd2_v max vgd2
 meas tran bank_vgd1_v max vgd1

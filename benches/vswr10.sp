@@ -19,9 +19,9 @@ vswr10: whole core from power-on at VSWR 10:1, model's worst phase
 *------------------------------------------------------------------
 .control
 set num_threads=1
-save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xswitch.mid) v(xcore.xpower.xswitch.vcasc) v(code3) v(code2) v(code1) v(code0)
+save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpower.vcasc) v(code3) v(code2) v(code1) v(code0)
 + v(alarm) v(xcore.xpower.g3) v(xcore.xpower.g2) v(xcore.xpower.g1) v(xcore.xpower.g0)
-+ v(xcore.xpower.xbank.n3) v(xcore.xpower.xbank.n2) v(xcore.xpower.xbank.n1) v(xcore.xpower.xbank.n0)
++ v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
 tran 20p 3.3u 0 20p
 
 * settled power over 183 RF periods
@@ -34,19 +34,19 @@ let drain_eff_pct = 100 * pout_w / pdc_w
 
 * peaks
 meas tran peak_v max v(sw)
-meas tran lv_drain_peak_v max v(xcore.xpower.xswitch.mid)
-meas tran vcasc_at_rf_v find v(xcore.xpower.xswitch.vcasc) at=500n
-meas tran vcasc_end_v find v(xcore.xpower.xswitch.vcasc) at=3.3u
-let cascode_vgd = v(sw) - v(xcore.xpower.xswitch.vcasc)
-let cascode_vgs = v(xcore.xpower.xswitch.vcasc) - v(xcore.xpower.xswitch.mid)
+meas tran lv_drain_peak_v max v(xcore.xpower.xstage.mid)
+meas tran vcasc_at_rf_v find v(xcore.xpower.vcasc) at=500n
+meas tran vcasc_end_v find v(xcore.xpower.vcasc) at=3.3u
+let cascode_vgd = v(sw) - v(xcore.xpower.vcasc)
+let cascode_vgs = v(xcore.xpower.vcasc) - v(xcore.xpower.xstage.mid)
 meas tran cascode_vgd_v max cascode_vgd
 meas tran cascode_vgs_v max cascode_vgs
 
 * bank switch stress
-let vgd3 = v(xcore.xpower.xbank.n3) - v(xcore.xpower.g3)
-let vgd2 = v(xcore.xpower.xbank.n2) - v(xcore.xpower.g2)
-let vgd1 = v(xcore.xpower.xbank.n1) - v(xcore.xpower.g1)
-let vgd0 = v(xcore.xpower.xbank.n0) - v(xcore.xpower.g0)
+let vgd3 = v(xcore.xpower.xstage.n3) - v(xcore.xpower.g3)
+let vgd2 = v(xcore.xpower.xstage.n2) - v(xcore.xpower.g2)
+let vgd1 = v(xcore.xpower.xstage.n1) - v(xcore.xpower.g1)
+let vgd0 = v(xcore.xpower.xstage.n0) - v(xcore.xpower.g0)
 meas tran bank_vgd3_v max vgd3
 meas tran bank_vgd2_v max vgd2
 meas tran bank_vgd1_v max vgd1

@@ -3,12 +3,12 @@
 *------------------------------------------------------------------
 .subckt clesta_power vdd vaux vss rf_in sw rst_cells code3 code2 code1 code0
 
-* drive and switch
+* drive, cascode bias, switch and bank
 Xdriver   rf_in gate vdd vss                        pa_driver
-Xswitch   sw gate vaux vss                          pa_switch
+Xbias     vaux vcasc vss                            casc_bias
+Xstage    sw gate vcasc g3 g2 g1 g0 vss             pa_stage
 
-* bank and its gate drivers
-Xbank     sw g3 g2 g1 g0 vss                        cap_bank
+* bank gate drivers
 Xshift3   code3 rst_cells g3 vdd vaux vss           level_shift
 Xshift2   code2 rst_cells g2 vdd vaux vss           level_shift
 Xshift1   code1 rst_cells g1 vdd vaux vss           level_shift

@@ -54,8 +54,8 @@ Cwire  sw    0    150f
 *------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------
-Xsw    sw    gate vaux 0 pa_switch
-Xbank  sw    g3 g2 g1 g0 0 cap_bank
+Xbias  vaux  vcasc 0 casc_bias
+Xsw    sw    gate vcasc g3 g2 g1 g0 0 pa_stage
 
 *------------------------------------------------------------------
 * control

@@ -25,7 +25,8 @@ Rsw    sws    sw    1
 *------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------
-Xsw    sw     gate  vaux 0 pa_switch
+Xbias  vaux   vcasc 0 casc_bias
+Xsw    sw     gate  vcasc 0 0 0 0 0 pa_stage
 
 *------------------------------------------------------------------
 * control
@@ -33,15 +34,15 @@ Xsw    sw     gate  vaux 0 pa_switch
 .control
 set num_threads=1
 tran 100p 2u 0 1n
-meas tran vfinal find v(xsw.vcasc) at=2u
-meas tran v300   find v(xsw.vcasc) at=300n
-meas tran v500   find v(xsw.vcasc) at=500n
+meas tran vfinal find v(vcasc) at=2u
+meas tran v300   find v(vcasc) at=300n
+meas tran v500   find v(vcasc) at=500n
 meas tran iaux   find i(vaux)      at=2u
 let err300 = 100*(vfinal-v300)/vfinal
 let err500 = 100*(vfinal-v500)/vfinal
 let ibias = -iaux*1e6
 let lim = 0.95*vfinal
-meas tran t95 when v(xsw.vcasc)=$&lim rise=1
+meas tran t95 when v(vcasc)=$&lim rise=1
 let t95 = t95*1e9
 echo "vcasc_v = $&vfinal"
 echo "vcasc_err_300ns_pct = $&err300"

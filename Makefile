@@ -14,7 +14,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv loads typ loadpull model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -26,7 +26,13 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup cosim synth
+build: setup cosim synth hv
+
+# sg13_hv stress measures of the whole-core benches, from the netlists
+hv: build/hv/hv_stress.ctl
+
+build/hv/hv_stress.ctl: tools/hv_stress.py benches/core_board.inc $(wildcard spice/*.spice)
+	$(PYTHON) tools/hv_stress.py benches/core_board.inc spice build/hv
 
 # search RTL as a d_cosim library
 cosim: build/cosim/clesta_search.so

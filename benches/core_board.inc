@@ -2,12 +2,14 @@
 * core_board.inc  supplies, drive, board parts and core
 *------------------------------------------------------------------
 
-* supplies, ramped together from 0 V
+* supplies and reference, ramped together from 0 V
+* Every source is at 0 V at time zero, so the all-zero state is the exact
+* starting point and the benches start their transient from it (uic).
 Vvdd      vdd_src   0  pwl(0 0 200n {vdd})
 Rvdd      vdd_src   vdd  0.05
 Vvaux     vaux_src  0  pwl(0 0 200n {vaux})
 Rvaux     vaux_src  vaux 0.5
-Vref      vref_src  0  {1.0 + 0}
+Vref      vref_src  0  pwl(0 0 200n {1.0 + 0})
 Rref      vref_src  vref 100
 
 * control inputs through 50 ohm

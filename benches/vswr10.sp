@@ -22,7 +22,9 @@ set num_threads=1
 save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpower.vcasc) v(code3) v(code2) v(code1) v(code0)
 + v(alarm) v(xcore.xpower.g3) v(xcore.xpower.g2) v(xcore.xpower.g1) v(xcore.xpower.g0)
 + v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
-tran 20p 3.3u 0 20p
+.include $ROOT/build/hv/hv_save.ctl
+save v(xcore.xmonitor.vdet) v(xcore.xmonitor.vth_lo)
+tran 20p 3.3u 0 20p uic
 
 * settled power over 183 RF periods
 let p_load = v(ant) * i(vant)
@@ -141,5 +143,12 @@ echo "bank_vgs3_v = $&bank_vgs3_v"
 echo "bank_vgs2_v = $&bank_vgs2_v"
 echo "bank_vgs1_v = $&bank_vgs1_v"
 echo "bank_vgs0_v = $&bank_vgs0_v"
+
+* reading error of every control cycle
+let read_cycles = 33
+.include $ROOT/benches/core_reading.ctl
+
+* sg13_hv stress
+.include $ROOT/build/hv/hv_stress.ctl
 .endc
 .end

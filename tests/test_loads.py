@@ -78,3 +78,41 @@ def test_point_file_holds_the_network(tmp_path):
     assert values["Rload"] == pytest.approx(30.0, rel=1e-5)
     reactance = OMEGA * values["Lload"] - 1 / (OMEGA * values["Cload"])
     assert reactance == pytest.approx(-40.0, rel=1e-4)
+
+
+def _corner_alters(text):
+    """Resistance each corner's control block sets, by corner name."""
+    chosen, corner = {}, None
+    for line in text.splitlines():
+        if "echo \"load of corner" in line:
+            corner = line.split("corner ")[1].split(":")[0]
+        elif line.strip().startswith("alter rload resistance=") and corner:
+            chosen[corner] = float(line.split("=")[1])
+            corner = None
+    return chosen
+
+
+@pytest.mark.parametrize("hot_peak, cold_peak", [(4.9, 4.6), (4.6, 4.9)])
+def test_corner_table_gives_each_corner_its_own_phase(tmp_path, hot_peak, cold_peak):
+    path = tmp_path / "vswr10.spice"
+    table = {"ss_hot": (80.0, np.array([4.1, hot_peak])),
+             "ss_cold": (300.0, np.array([cold_peak, 4.0]))}
+    loads.write_corner_table(path, loads.VSWR10_GAMMA, table)
+    text = path.read_text()
+    alters = _corner_alters(text)
+    assert alters["ss_hot"] == pytest.approx(loads.network(loads.VSWR10_GAMMA, 80.0).resistance, rel=1e-5)
+    assert alters["ss_cold"] == pytest.approx(loads.network(loads.VSWR10_GAMMA, 300.0).resistance, rel=1e-5)
+    # the netlist default is the phase of the higher peak
+    default_phase = 80.0 if hot_peak > cold_peak else 300.0
+    netlist_r = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("Rload")]
+    assert netlist_r == [pytest.approx(loads.network(loads.VSWR10_GAMMA, default_phase).resistance, rel=1e-5)]
+    # each corner is told apart by supply and temperature
+    assert "abs(load_vdd - 1.14) < 0.001 and abs(load_temp - (105)) < 0.5" in text
+    assert "abs(load_vdd - 1.14) < 0.001 and abs(load_temp - (-40)) < 0.5" in text
+    assert text.count(".control") == 1 and text.count(".endc") == 1
+
+
+def test_corner_table_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(loads.corner_table.CornerError):
+        loads.write_corner_table(tmp_path / "x.spice", loads.VSWR10_GAMMA,
+                                 {"nokit_corner": (10.0, np.array([4.0]))})

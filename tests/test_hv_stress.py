@@ -1,0 +1,55 @@
+#------------------------------------------------------------------
+# test_hv_stress.py  sg13_hv stress measure writer
+#------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from tools import hv_stress
+
+CASE = Path(__file__).parent / "cases" / "hv_stress"
+
+
+def devices():
+    cells = hv_stress.read_subcircuits(CASE / "spice")
+    name, nets = hv_stress.top_instance(CASE / "top.inc", "top_cell")
+    return dict(hv_stress.hv_devices(cells, "top_cell", name.lower(), nets))
+
+
+def test_every_hv_device_is_found_with_its_bench_nets():
+    found = devices()
+    assert found == {"xcore.xm1": ["b", "a", "0", "0"],
+                     "xcore.xinner.xma": ["xcore.mid", "a", "0", "0"]}
+
+
+def test_measures_take_gate_against_source_and_drain(tmp_path):
+    hv_stress.main([str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "top_cell"])
+    text = (tmp_path / "hv_stress.ctl").read_text()
+    # xm1: drain b, gate a, source ground
+    assert "let hv_a = abs(v(a) - 0)" in text
+    assert "let hv_b = abs(v(a) - v(b))" in text
+    assert "let hv_c = abs(v(b) - 0)" in text
+    assert 'echo "hv_gate_xm1_v = $&hv_gate"' in text
+    assert 'echo "hv_vds_xinner_xma_v = $&hv_ds"' in text
+    save = (tmp_path / "hv_save.ctl").read_text()
+    assert "v(xcore.mid)" in save and "v(0)" not in save
+
+
+def test_the_larger_of_gate_source_and_gate_drain_is_kept(tmp_path):
+    hv_stress.main([str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "top_cell"])
+    text = (tmp_path / "hv_stress.ctl").read_text()
+    assert "let hv_gate = hv_gs\nif hv_gd > hv_gate\n  let hv_gate = hv_gd\nend" in text
+    assert "if hv_gate > hv_gate_worst\n  let hv_gate_worst = hv_gate\nend" in text
+
+
+def test_a_wrong_node_count_fails():
+    cells = hv_stress.read_subcircuits(CASE / "spice")
+    with pytest.raises(hv_stress.NetlistError):
+        hv_stress.hv_devices(cells, "top_cell", "xcore", ["a", "b"])
+
+
+def test_a_missing_top_or_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        hv_stress.main([str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "nokit_cell"])
+    with pytest.raises(SystemExit):
+        hv_stress.main([str(CASE / "top.inc"), str(tmp_path / "none"), str(tmp_path), "--top", "top_cell"])

@@ -8,7 +8,8 @@ current: monitor and synthesised logic supply current, nominal load
 * sources
 *------------------------------------------------------------------
 * The monitor and the logic get supplies of their own, so their currents
-* can be told apart from the amplifier's.
+* can be told apart from the amplifier's. Every source is at 0 V at time
+* zero, so the all-zero state is the exact starting point (uic).
 Vvdd      vdd_src   0  pwl(0 0 200n {vdd})
 Rvdd      vdd_src   vdd  0.05
 Vvaux     vaux_src  0  pwl(0 0 200n {vaux})
@@ -16,7 +17,7 @@ Rvaux     vaux_src  vaux 0.5
 Vmon      vdd_mon   0  pwl(0 0 200n {vdd})
 Vmon_aux  vaux_mon  0  pwl(0 0 200n {vaux})
 Vlogic    vdd_logic 0  pwl(0 0 200n {vdd})
-Vref      vref_src  0  {1.0 + 0}
+Vref      vref_src  0  pwl(0 0 200n {1.0 + 0})
 Rref      vref_src  vref 100
 
 Vclk      clk_src   0  pulse(0 {vdd} 0 1n 1n 49n 100n)
@@ -51,7 +52,7 @@ Calarm    alarm     0  20f
 .control
 set num_threads=1
 save v(sw) i(vmon) i(vmon_aux) i(vlogic) i(vref) v(code3) v(code2) v(code1) v(code0)
-tran 20p 1u 0 20p
+tran 20p 1u 0 20p uic
 
 * three whole control cycles with the loop running
 let i_monitor = -(i(vmon) + i(vmon_aux) + i(vref))

@@ -2,7 +2,10 @@ nominal: whole core from power-on into the 50 ohm nominal load
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-.option method=gear maxord=2 reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* Trapezoidal integration: Gear at the same 20 ps step damped the class-E
+* crest and read it up to 58 mV low in a stage run, where trap came within
+* 2 mV of a 5 ps run.
+.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources, board, DUT
@@ -34,9 +37,10 @@ meas tran pdc_w avg p_feed from=2.2u to=2.4u
 let pout_dbm = 10 * log10(pout_w / 1e-3)
 let drain_eff_pct = 100 * pout_w / pdc_w
 
-* peaks and stress
-meas tran peak_v max v(sw)
-meas tran lv_drain_peak_v max v(xcore.xpower.xstage.mid)
+* peaks and stress; tools/crest.py interpolates the crests written here
+wrdata crest.txt v(sw) v(xcore.xpower.xstage.mid)
+meas tran peak_sampled_v max v(sw)
+meas tran lv_drain_sampled_v max v(xcore.xpower.xstage.mid)
 meas tran vcasc_at_rf_v find v(xcore.xpower.vcasc) at=500n
 let cascode_vgd = v(sw) - v(xcore.xpower.vcasc)
 meas tran cascode_vgd_v max cascode_vgd
@@ -72,8 +76,8 @@ end
 
 echo "pout_dbm = $&pout_dbm"
 echo "drain_eff_pct = $&drain_eff_pct"
-echo "peak_v = $&peak_v"
-echo "lv_drain_peak_v = $&lv_drain_peak_v"
+echo "peak_sampled_v = $&peak_sampled_v"
+echo "lv_drain_sampled_v = $&lv_drain_sampled_v"
 echo "final_code = $&final_code"
 echo "step_peak_v = $&step_peak"
 echo "vcasc_at_rf_v = $&vcasc_at_rf_v"

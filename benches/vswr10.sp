@@ -2,7 +2,10 @@ vswr10: whole core from power-on at VSWR 10:1, model's worst phase
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-.option method=gear maxord=2 reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* Trapezoidal integration: Gear at the same 20 ps step damped the class-E
+* crest and read it up to 58 mV low in a stage run, where trap came within
+* 2 mV of a 5 ps run.
+.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources, board, DUT
@@ -34,9 +37,10 @@ meas tran pdc_w avg p_feed from=3.1u to=3.3u
 let pout_dbm = 10 * log10(pout_w / 1e-3)
 let drain_eff_pct = 100 * pout_w / pdc_w
 
-* peaks
-meas tran peak_v max v(sw)
-meas tran lv_drain_peak_v max v(xcore.xpower.xstage.mid)
+* peaks; tools/crest.py interpolates the crests written here
+wrdata crest.txt v(sw) v(xcore.xpower.xstage.mid)
+meas tran peak_sampled_v max v(sw)
+meas tran lv_drain_sampled_v max v(xcore.xpower.xstage.mid)
 meas tran vcasc_at_rf_v find v(xcore.xpower.vcasc) at=500n
 meas tran vcasc_end_v find v(xcore.xpower.vcasc) at=3.3u
 let cascode_vgd = v(sw) - v(xcore.xpower.vcasc)
@@ -122,9 +126,9 @@ dowhile cycle < 33
 end
 wrdata cycles.txt cycle_peak cycle_code
 
-echo "peak_v = $&peak_v"
+echo "peak_sampled_v = $&peak_sampled_v"
 echo "settle_us = $&settle_us"
-echo "lv_drain_peak_v = $&lv_drain_peak_v"
+echo "lv_drain_sampled_v = $&lv_drain_sampled_v"
 echo "settled_peak_v = $&settled_peak_v"
 echo "final_code = $&final_code"
 echo "alarm = $&alarm_final"

@@ -14,7 +14,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth hv loads typ loadpull model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv loads typ loadpull converge model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -76,6 +76,20 @@ loadpull: build
 	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\nminutes = 60\n' \
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
+
+# crests of one whole-core bench at reltol 1e-4 and a 5 ps step, from
+# power-on to UNTIL (default: the bench's own stop time)
+BENCH ?= vswr10
+UNTIL ?=
+converge: build
+	@case "$(BENCH)" in vswr10|nominal) ;; *) echo "converge: BENCH is vswr10 or nominal" >&2; exit 2 ;; esac
+	mkdir -p build/converge
+	cp loads/$(BENCH).spice build/converge/load.spice
+	stop=$$(awk '/^tran 20p/{print $$3}' benches/$(BENCH).sp); \
+	until="$(UNTIL)"; sed -e "s#STOP#$${until:-$$stop}#" benches/converge.sp > build/converge/converge.sp
+	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "converge"\ndeck = "build/converge/converge.sp"\npost = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"\nminutes = 240\n' \
+	    > build/converge/converge.toml
+	$(SIGNOFF) sim build/converge/converge.toml converge --corner '$(CORNER)'
 
 model-sweep:
 	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1

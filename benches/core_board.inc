@@ -28,6 +28,7 @@ Rfilter   sw        filt1 9.8851
 Lfilter   filt1     filt2 43n
 Cfilter   filt2     ant_pad 0.70p
 Vant      ant_pad   ant   0
+Rant      ant       0     1meg                $ DC return of the node between C0 and the load
 
 * core
 Xcore vdd vaux 0 rf_in sw vref clk rst_n alarm code3 code2 code1 code0

@@ -2,10 +2,10 @@ nominal: whole core from power-on into the 50 ohm nominal load
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-* Trapezoidal integration: Gear at the same 20 ps step damped the class-E
-* crest and read it up to 58 mV low in a stage run, where trap came within
-* 2 mV of a 5 ps run.
-.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* Trapezoidal integration at reltol 1e-4: Gear at the same 20 ps step damped
+* the class-E crest and read it up to 58 mV low in a stage run, and reltol
+* 1e-3 read the first crest at ff_cold 5.8 mV below a 5 ps run.
+.option method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources, board, DUT

@@ -59,6 +59,8 @@ def test_file_with_two_waveforms(tmp_path):
     # 2, 4, 2 is symmetric, so the vertex is the sample; 1.2, 1.5, 1.4 peaks at 1.5 + 1/80
     assert float(figures["peak_v"]) == pytest.approx(4.0, abs=1e-5)
     assert float(figures["mid_v"]) == pytest.approx(1.5 + 1 / 80, abs=1e-5)
+    assert float(figures["peak_v_at_ns"]) == pytest.approx(0.02, abs=1e-6)
+    assert float(figures["mid_v_at_ns"]) == pytest.approx(0.03, abs=1e-6)
 
 
 @pytest.mark.parametrize("text", ["", "0 1 0\n", "0 1 0 x\n", "0 nan 0 1\n"])

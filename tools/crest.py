@@ -12,7 +12,8 @@ neighbours, which is never below the highest sample.
     python3 tools/crest.py FILE NAME [NAME ...]
 
 FILE holds ngspice wrdata columns (time, value) for each named waveform,
-in the order given, and each crest is printed as "NAME = volts".
+in the order given. Each crest is printed as "NAME = volts", and the time
+of its highest sample as "NAME_at_ns = ns".
 """
 import math
 import os
@@ -77,11 +78,13 @@ def main(argv=None):
     names = argv[1:]
     try:
         waves = read_columns(path, len(names))
-        results = [(name, crest(times, values)) for name, (times, values) in zip(names, waves)]
+        results = [(name, crest(times, values), times[values.index(max(values))])
+                   for name, (times, values) in zip(names, waves)]
     except (CrestError, OSError) as error:
         sys.exit(f"crest: {error}")
-    for name, value in results:
+    for name, value, when in results:
         print(f"{name} = {value:.5f}")
+        print(f"{name}_at_ns = {when * 1e9:.3f}")
 
 
 if __name__ == "__main__":

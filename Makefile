@@ -5,6 +5,8 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF  ?= signoff
 CONFIG   := signoff/clesta.toml
+STAGE    := signoff/clesta_stage.toml
+MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
@@ -14,7 +16,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth layout loads typ loadpull model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -26,7 +28,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup cosim synth
+build: setup cosim synth layout
 
 # search RTL as a d_cosim library
 cosim: build/cosim/clesta_search.so
@@ -48,6 +50,16 @@ build/synth/clesta_search.spice: rtl/clesta_search.sv flow/synth.ys tools/netlis
 	yosys -q -l build/synth/yosys.log -s flow/synth.ys
 	$(PYTHON) tools/netlist_spice.py build/synth/clesta_search.json \
 	    $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --top clesta_search
+
+# drawn switch stage, as GDS
+layout: build/layout/pa_stage.gds
+
+build/layout/pa_stage.gds: layout/pa_stage.tcl
+	rm -f $@ && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_stage.tcl < /dev/null > build/layout/magic.log 2>&1
+	@# Magic exits 0 after a script error, so the log and the GDS are checked instead
+	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # committed load files
 loads: setup
@@ -74,8 +86,11 @@ loadpull: build
 model-sweep:
 	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1
 
-extract:
-	@echo "extract: the layout is not drawn yet (listed in signoff/pending)" >&2; exit 1
+# extracted pa_stage, then its DRC, LVS and wiring figures
+extract: layout
+	$(SIGNOFF) extract $(STAGE) pa_stage
+	$(SIGNOFF) run $(STAGE) --only drc,lvs,pex; status=$$?; \
+	    $(PYTHON) layout/checks.py build/signoff/clesta_stage/report.json && exit $$status
 
 # search logic: self-checking bench and reset test, in Icarus
 logic-bench:

@@ -225,9 +225,7 @@ set mid_x [expr {$hv_spine - 4.5}]
 set cm_half [expr {$mid_cap / 2.0 + 0.6}]
 set cm_x [expr {$mid_x - 1.0 - $cm_half}]
 set cm_y [expr {$sw_y0 - 1.94 - ($mid_cap / 2.0 - 0.2)}]      ;# top plate clear of the sw bus
-rect metal2 [expr {min($lv_left, $mid_x)}] $mid_y0 $lv_right $mid_y1
-rect metal3 [expr {min($lv_left, $mid_x)}] $mid_y0 $lv_right $mid_y1
-rect via2 [expr {min($lv_left, $mid_x) + 0.3}] [expr {$mid_y0 + 0.3}] [expr {$lv_right - 0.3}] [expr {$mid_y1 - 0.3}]
+stack [expr {min($lv_left, $mid_x)}] $mid_y0 $lv_right $mid_y1 2 4
 stack $mid_x $mid_y0 [expr {$mid_x + 3.0}] [expr {$cm_y + 2.0}] 2 6
 place [cap $mid_cap] $cm_x $cm_y
 rect metal6 $cm_x [expr {$cm_y - 2.0}] [expr {$mid_x + 3.0}] [expr {$cm_y + 2.0}]

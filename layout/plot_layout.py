@@ -21,6 +21,6 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# Keep the image small: 900 px wide, with a 2x oversampled render
+# 900 by 450 px, oversampled twice
 view.save_image_with_options(png, 900, 450, 0, 2, 0, pya.DBox(), False)
 print("wrote " + png)

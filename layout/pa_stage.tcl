@@ -5,20 +5,20 @@
 #------------------------------------------------------------------
 # sizes, as in spice/pa_stage.spice (um)
 #------------------------------------------------------------------
-set lv_width      1600.0              ;# switch, sg13_lv_nmos
-set lv_fingers    320
+set lv_width      2000.0              ;# switch, sg13_lv_nmos
+set lv_fingers    400
 set lv_length     0.13
 set lv_calls      4                   ;# generator calls side by side
 set hv_width      1000.0              ;# cascode, sg13_hv_nmos
 set hv_fingers    30
 set hv_length     0.45
-set mid_cap       34.64               ;# side of the mid-node MIM
+set mid_cap       31.0                ;# side of the mid-node MIM
 set shunt_cap     7.68                ;# side of the fixed shunt at sw
-set unit_cap      9.47                ;# side of a series unit
-set drain_cap     7.34                ;# side of a drain shunt unit
+set unit_cap      11.53               ;# side of a series unit
+set drain_cap     8.93                ;# side of a drain shunt unit
 set bit_units     {1 2 4 8}           ;# units of bits 0 to 3
-set bit_width     {55 110 220 440}    ;# bit switches, sg13_hv_nmos
-set bit_fingers   {5 10 20 40}
+set bit_width     {80 160 320 640}    ;# bit switches, sg13_hv_nmos
+set bit_fingers   {7 14 28 56}
 set bit_length    0.45
 
 set out_file      build/layout/pa_stage.gds

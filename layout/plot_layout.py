@@ -21,6 +21,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# 900 by 450 px, oversampled twice
-view.save_image_with_options(png, 900, 450, 0, 2, 0, pya.DBox(), False)
+# 900 px wide at the cell's own aspect, oversampled twice
+box = view.active_cellview().layout().top_cell().dbbox()
+height = int(900 * box.height() / box.width()) + 20
+view.save_image_with_options(png, 900, height, 0, 2, 0, pya.DBox(), False)
 print("wrote " + png)

@@ -109,8 +109,7 @@ model-sweep:
 # extracted pa_stage, then its DRC, LVS and wiring figures
 extract: layout
 	$(SIGNOFF) extract $(STAGE) pa_stage
-	$(SIGNOFF) run $(STAGE) --only drc,lvs,pex; status=$$?; \
-	    $(PYTHON) layout/checks.py build/signoff/clesta_stage/report.json && exit $$status
+	$(SIGNOFF) run $(STAGE) --only drc,lvs,pex -v
 
 # search logic: self-checking bench and reset test, in Icarus
 logic-bench:

@@ -16,7 +16,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth hv layout loads typ loadpull converge model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv layout merged loads typ loadpull converge model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -28,7 +28,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup cosim synth hv layout
+build: setup cosim synth hv layout merged
 
 # sg13_hv stress measures of the whole-core benches, from the netlists
 hv: build/hv/hv_stress.ctl
@@ -106,9 +106,16 @@ converge: build
 model-sweep:
 	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1
 
+# extracted pa_stage with its parallel fingers merged, which every bench
+# that holds the stage simulates
+merged: build/extracted/pa_stage_merged.spice
+
+build/extracted/pa_stage_merged.spice: build/layout/pa_stage.gds spice/pa_stage.spice tools/merge_fingers.py
+	$(SIGNOFF) extract -D merged= $(STAGE) pa_stage
+	$(PYTHON) tools/merge_fingers.py build/extracted/pa_stage.spice $@
+
 # extracted pa_stage, then its DRC, LVS and wiring figures
-extract: layout
-	$(SIGNOFF) extract $(STAGE) pa_stage
+extract: layout merged
 	$(SIGNOFF) run $(STAGE) --only drc,lvs,pex -v
 
 # search logic: self-checking bench and reset test, in Icarus

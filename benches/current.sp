@@ -2,7 +2,7 @@ current: monitor and synthesised logic supply current, nominal load
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-.option method=gear maxord=2 reltol=1e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+.option method=gear maxord=2 reltol=1e-3 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources

@@ -4,8 +4,10 @@ nominal: whole core from power-on into the 50 ohm nominal load
 *------------------------------------------------------------------
 * Trapezoidal integration at reltol 1e-4: Gear at the same 20 ps step damped
 * the class-E crest and read it up to 58 mV low in a stage run, and reltol
-* 1e-3 read the first crest at ff_cold 5.8 mV below a 5 ps run.
-.option method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* 1e-3 read the first crest at ff_cold 5.8 mV below a 5 ps run. ngspice
+* tightens trtol to 1 for the logic bridges, which cost a third more time
+* points for 3 mV of crest, so xtrtol keeps the usual 7.
+.option method=trap reltol=1e-4 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources, board, DUT

@@ -4,10 +4,10 @@
 .subckt pa_driver in out vdd vss
 
 * first stage
-XMn1  drive  in     vss  vss  sg13_lv_nmos w=90u   l=0.13u ng=18   $ taper 4 below the last stage
-XMp1  drive  in     vdd  vdd  sg13_lv_pmos w=180u  l=0.13u ng=36   $ twice the n width for equal edges
+XMn1  drive  in     vss  vss  sg13_lv_nmos w=260u  l=0.13u ng=52   $ pulls drive down fast, so the switch turns on early
+XMp1  drive  in     vdd  vdd  sg13_lv_pmos w=400u  l=0.13u ng=80   $ taper about 5 below the last stage
 
 * last stage
-XMn2  out    drive  vss  vss  sg13_lv_nmos w=360u  l=0.13u ng=72   $ about 7 ohm into 2.9 pF of switch gate
-XMp2  out    drive  vdd  vdd  sg13_lv_pmos w=720u  l=0.13u ng=144  $ rise under 60 ps at ss_hot
+XMn2  out    drive  vss  vss  sg13_lv_nmos w=640u  l=0.13u ng=128  $ fall 48 ps into 3.1 pF of switch gate at ss_hot
+XMp2  out    drive  vdd  vdd  sg13_lv_pmos w=1400u l=0.13u ng=280  $ rise 56 ps at ss_hot
 .ends

@@ -4,7 +4,7 @@
 .subckt level_shift bit rst_n gate vdd vaux vss
 
 * limited rail
-XMlim  vlim  vlim  vaux vaux sg13_hv_pmos w=24u  l=0.45u ng=4     $ narrow for a larger drop, vlim 2.97 V at ff_hot
+XMlim  vlim  vlim  vaux vaux sg13_hv_pmos w=12u  l=0.45u ng=2     $ narrow for a larger drop, 2.95 V at ff_hot held in reset
 XRbl   vlim  vss   vss  rppd w=0.5u l=1600u b=0                    $ about 3 uA bleed sets the drop
 XClim  vlim  vss   cap_cmim w=82u l=82u                            $ 10 pF holds vlim while the gate charges
 

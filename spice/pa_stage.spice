@@ -14,8 +14,13 @@ XCm    mid    vss    cap_cmim w=31u    l=31u                         $ 1.45 pF, 
 * fixed shunt at sw
 XCsh   sw     vss    cap_cmim w=7.68u  l=7.68u                       $ 90 fF trim, the bank sets q
 
+* bank
+* The first crest from rest comes at code 15 after the feed coil has charged for a whole
+* half period, to about 0.1 A. The 200 fF unit holds it to 4.76 V at ff_cold, where the
+* 135 fF unit reached 5.29 V, and the larger off bank also lifts efficiency at code 0.
+
 * bit 0
-XCs0a  sw   n0   cap_cmim w=11.53u l=11.53u   $ 200 fF unit, sized for the first crest at code 15
+XCs0a  sw   n0   cap_cmim w=11.53u l=11.53u   $ 200 fF unit
 XCp0a  n0   vss  cap_cmim w=8.93u  l=8.93u   $ 0.6 of the unit keeps the off drain-gate under 3 V
 XMs0   n0   g0   vss  vss  sg13_hv_nmos w=80u       l=0.45u ng=7    $ 11.4 um fingers, Q above 20 at ss_hot
 

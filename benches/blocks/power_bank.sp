@@ -1,4 +1,4 @@
-power_bank: bank capacitance, on-bit Q, off drain-gate swing and q
+power_bank: switch-node capacitance, on-bit Q, off drain-gate swing and q
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
@@ -51,13 +51,12 @@ Rdeth  deth 0    1meg
 *------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------
-Vib    sw   swb  0
 Vis    sw   sws  0
-Xbank  swb  g3 g2 g1 g0 0 cap_bank
-Xsw    sws  gate vaux 0 pa_switch
+Xbias  vaux vcasc 0 casc_bias
+Xstage sws  gate vcasc g3 g2 g1 g0 0 pa_stage
 
-* second bank, all bits off, under the hump
-Xbankh swh  0 0 0 0 0 cap_bank
+* second stage, switch and all bits off, under the hump
+Xstageh swh 0 vcasc 0 0 0 0 0 pa_stage
 
 *------------------------------------------------------------------
 * control
@@ -68,62 +67,71 @@ let w = 2*pi*915e6
 
 * charge over 0 to 3.6 V at code 0
 tran 5p 2.5n
-meas tran qb0 integ i(vib) from=1n to=2.5n
 meas tran qs0 integ i(vis) from=1n to=2.5n
 meas tran qt0 integ i(vsw) from=1n to=2.5n
-let cb0 = qb0/3.6
-let cs0 = qs0/3.6
+let cs0 = qs0/3.6*1e12
 let ct0 = -qt0/3.6
 let q0 = 1/(w*sqrt(6.4e-9*ct0))
-echo "bank_c0_pf = $&cb0"
-echo "switch_off_c_pf = $&cs0"
+let ct0 = ct0*1e12
+echo "stage_c0_pf = $&cs0"
 echo "sw_total_c0_pf = $&ct0"
 echo "q_code0 = $&q0"
+
+* the same above 1.5 V, where the cascode is off and mid no longer charges
+meas tran qt0h integ i(vsw) from=1.4167n to=2.5n
+let ct0h = -qt0h/2.1
+let q0h = 1/(w*sqrt(6.4e-9*ct0h))
+echo "q_code0_above_1v5 = $&q0h"
 
 * charge at code 15
 alterparam code=15
 reset
 tran 5p 2.5n
-meas tran qb15 integ i(vib) from=1n to=2.5n
+meas tran qs15 integ i(vis) from=1n to=2.5n
 meas tran qt15 integ i(vsw) from=1n to=2.5n
-let cb15 = qb15/3.6
+let cs15 = qs15/3.6*1e12
 let ct15 = -qt15/3.6
 let q15 = 1/(w*sqrt(6.4e-9*ct15))
-echo "bank_c15_pf = $&cb15"
+let ct15 = ct15*1e12
+echo "stage_c15_pf = $&cs15"
 echo "sw_total_c15_pf = $&ct15"
 echo "q_code15 = $&q15"
+meas tran qt15h integ i(vsw) from=1.4167n to=2.5n
+let ct15h = -qt15h/2.1
+let q15h = 1/(w*sqrt(6.4e-9*ct15h))
+echo "q_code15_above_1v5 = $&q15h"
 
 * on Q per bit from the bit-node divider ratio
 alterparam code=1
 reset
 ac lin 1 915e6 915e6
-let r = v(xbank.n0)/v(sw)
+let r = v(xstage.n0)/v(sw)
 let qb = (1-real(r))/imag(r)
 echo "q_bit0 = $&qb"
 alterparam code=2
 reset
 ac lin 1 915e6 915e6
-let r = v(xbank.n1)/v(sw)
+let r = v(xstage.n1)/v(sw)
 let qb = (1-real(r))/imag(r)
 echo "q_bit1 = $&qb"
 alterparam code=4
 reset
 ac lin 1 915e6 915e6
-let r = v(xbank.n2)/v(sw)
+let r = v(xstage.n2)/v(sw)
 let qb = (1-real(r))/imag(r)
 echo "q_bit2 = $&qb"
 alterparam code=8
 reset
 ac lin 1 915e6 915e6
-let r = v(xbank.n3)/v(sw)
+let r = v(xstage.n3)/v(sw)
 let qb = (1-real(r))/imag(r)
 echo "q_bit3 = $&qb"
 
 * off drain-gate swing under the hump, settled
 tran 5p 60n
-meas tran vdg3 max v(xbankh.n3) from=40n to=60n
-meas tran vdg0 max v(xbankh.n0) from=40n to=60n
-meas tran vmin3 min v(xbankh.n3) from=40n to=60n
+meas tran vdg3 max v(xstageh.n3) from=40n to=60n
+meas tran vdg0 max v(xstageh.n0) from=40n to=60n
+meas tran vmin3 min v(xstageh.n3) from=40n to=60n
 meas tran vpk max v(swh) from=40n to=60n
 echo "off_vdg_bit3_v = $&vdg3"
 echo "off_vdg_bit0_v = $&vdg0"

@@ -31,14 +31,20 @@ Vauxc  vauxc  0  pwl(0 0 {tramp} {vaux})
 Vrstc  rstcs  0  pwl(0 0 300n 0 {300n+tedge} {vdd})
 Rrstc  rstcs  rstcin 100
 
+* held in reset with vdd present, on its own vaux source
+Vauxd  vauxd  0  {vaux}
+
 *------------------------------------------------------------------
 * load
 *------------------------------------------------------------------
 * every cell drives the gate of a bank bit 3 switch, its drain held at vdd
+* The cascode gate is held from its own source, so the vaux currents are the shifters' alone.
+Vcasc  vcasc  0  1.8
 Vswa   swas   0  {vdd}
 Rswa   swas   swa  1
 Rswb   swb    0  1
 Rswc   swc    0  1
+Rswd   swd    0  1
 
 *------------------------------------------------------------------
 * DUT
@@ -46,17 +52,22 @@ Rswc   swc    0  1
 Xbufa  bita   bitin  vdd  0    sg13g2_buf_1
 Xbufr  rsta   rstin  vdd  0    sg13g2_buf_1
 Xlsa   bita   rsta   ga   vdd  vaux  0  level_shift
-Xbka   swa    ga 0 0 0  0      cap_bank
+Xstga  swa    0  vcasc  ga 0 0 0  0  pa_stage
 
 Xbufb  bitb   0      vddb 0    sg13g2_buf_1
 Xbufq  rstb   0      vddb 0    sg13g2_buf_1
 Xlsb   bitb   rstb   gb   vddb vauxb 0  level_shift
-Xbkb   swb    gb 0 0 0  0      cap_bank
+Xstgb  swb    0  vcasc  gb 0 0 0  0  pa_stage
 
 Xbufc  bitc   0      vddc 0    sg13g2_buf_1
 Xbufs  rstc   rstcin vddc 0    sg13g2_buf_1
 Xlsc   bitc   rstc   gc   vddc vauxc 0  level_shift
-Xbkc   swc    gc 0 0 0  0      cap_bank
+Xstgc  swc    0  vcasc  gc 0 0 0  0  pa_stage
+
+Xbufd  bitd   0      vdd  0    sg13g2_buf_1
+Xbufh  rsth   0      vdd  0    sg13g2_buf_1
+Xlsd   bitd   rsth   gd   vdd  vauxd 0  level_shift
+Xstgd  swd    0  vcasc  gd 0 0 0  0  pa_stage
 
 *------------------------------------------------------------------
 * control
@@ -101,6 +112,7 @@ meas tran vrailb find v(xlsb.vlim) at=300n
 meas tran vpwr   find v(gc)  at=150n
 meas tran vpwr2  find v(gc)  at=290n
 meas tran vrel   find v(gc)  at=380n
+meas tran vhold  find v(xlsd.vlim) at=398n
 
 echo "gate_high_v = $&vhigh"
 echo "gate_low_v = $&vlow"
@@ -120,5 +132,6 @@ echo "novdd_rail_v = $&vrailb"
 echo "ramp_gate_150n_v = $&vpwr"
 echo "ramp_gate_290n_v = $&vpwr2"
 echo "released_gate_v = $&vrel"
+echo "reset_hold_rail_v = $&vhold"
 .endc
 .end

@@ -14,7 +14,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth loads typ loadpull model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth loads typ loadpull first-crest model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -70,6 +70,37 @@ loadpull: build
 	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\nminutes = 60\n' \
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
+
+# first crests from rest at code 15, |Gamma| 0.818 at 12 phases; this target defaults to ff_cold
+FIRST_CREST_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330
+FIRST_CREST_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ff_cold)
+FIRST_CREST_LOG     = build/signoff/first_crest.sim.power_first_crest/spec/power_first_crest/$(FIRST_CREST_CORNER)/run.log
+
+first-crest: setup
+	@test -n "$(filter $(FIRST_CREST_CORNER),$(CORNERS))" -a "$(words $(FIRST_CREST_CORNER))" = 1 || \
+	    { echo "first-crest: unknown corner '$(FIRST_CREST_CORNER)', give one of: $(CORNERS)" >&2; exit 2; }
+	mkdir -p build/first_crest
+	: > build/first_crest/loads.spice
+	for phase in $(FIRST_CREST_PHASES); do \
+	    $(PYTHON) -m model.loads point --gamma 0.818 --phase $$phase --corner '$(FIRST_CREST_CORNER)' \
+	        -o build/first_crest/load_$$phase.spice > /dev/null || exit 1; \
+	    { echo ".subckt load_$$phase ant"; cat build/first_crest/load_$$phase.spice; echo ".ends"; } \
+	        >> build/first_crest/loads.spice; \
+	done
+	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "power_first_crest"\ndeck = "benches/blocks/power_first_crest.sp"\nminutes = 20\n' \
+	    > build/first_crest/first_crest.toml
+	$(SIGNOFF) sim build/first_crest/first_crest.toml power_first_crest --corner '$(FIRST_CREST_CORNER)'
+	@awk -v phases='$(FIRST_CREST_PHASES)' -v corner='$(FIRST_CREST_CORNER)' ' \
+	    $$2 == "=" && NF == 3 { value[$$1] = $$3 } \
+	    END { \
+	        printf "first crest at code 15, |Gamma| 0.818, %s\n", corner; \
+	        printf "%9s %14s %10s %7s %12s\n", "phase_deg", "first_crest_v", "peak_v", "cycle", "mid_peak_v"; \
+	        count = split(phases, list, " "); \
+	        for (i = 1; i <= count; i++) { p = list[i]; \
+	            printf "%9s %14.3f %10.3f %7s %12.3f\n", p, value["first_crest_v_" p], value["peak_v_" p], \
+	                value["peak_cycle_" p], value["mid_peak_v_" p] } \
+	        printf "worst %.3f V at %s deg, mid %.3f V\n", value["worst_peak_v"], value["worst_phase_deg"], \
+	            value["worst_mid_peak_v"] }' $(FIRST_CREST_LOG)
 
 model-sweep:
 	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1

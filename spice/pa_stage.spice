@@ -16,7 +16,7 @@ XCsh   sw     vss    cap_cmim w=7.68u  l=7.68u                       $ 90 fF tri
 
 * bank
 * The first crest from rest comes at code 15 after the feed coil has charged for a whole
-* half period, to about 0.1 A. The 200 fF unit holds it to 4.76 V at ff_cold, where the
+* half period, to about 0.1 A. The 200 fF unit holds it to 4.80 V at ff_cold, where the
 * 135 fF unit reached 5.29 V, and the larger off bank also lifts efficiency at code 0.
 
 * bit 0

@@ -108,7 +108,7 @@ FIRST_CREST_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330
 FIRST_CREST_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ff_cold)
 FIRST_CREST_LOG     = build/signoff/first_crest.sim.power_first_crest/spec/power_first_crest/$(FIRST_CREST_CORNER)/run.log
 
-first-crest: setup
+first-crest: build
 	@test -n "$(filter $(FIRST_CREST_CORNER),$(CORNERS))" -a "$(words $(FIRST_CREST_CORNER))" = 1 || \
 	    { echo "first-crest: unknown corner '$(FIRST_CREST_CORNER)', give one of: $(CORNERS)" >&2; exit 2; }
 	mkdir -p build/first_crest

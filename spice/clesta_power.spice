@@ -15,8 +15,10 @@ Xshift1   code1 rst_cells g1 vdd vaux vss           level_shift
 Xshift0   code0 rst_cells g0 vdd vaux vss           level_shift
 
 * estimated wire loads
-Cw_sw     sw          vss  150f                     $ pad and sw bus
-Cw_gate   gate        vss  60f                      $ driver to switch
+* The stage is drawn, so its sw bus and gate fingers come with its extraction,
+* and these estimates cover only the routes between blocks.
+Cw_sw     sw          vss  120f                     $ pad and its route
+Cw_gate   gate        vss  60f                      $ driver to the stage
 Cw_g3     g3          vss  15f
 Cw_g2     g2          vss  15f
 Cw_g1     g1          vss  15f

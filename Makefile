@@ -89,19 +89,27 @@ loadpull: build
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
 
-# crests of one whole-core bench at reltol 1e-4 and a 5 ps step, from
-# power-on to UNTIL (default: the bench's own stop time)
+# crests of one whole-core bench from power-on to UNTIL (default: its own
+# stop time), with its own solver settings and at reltol 1e-4 with a 5 ps step
 BENCH ?= vswr10
 UNTIL ?=
 converge: build
 	@case "$(BENCH)" in vswr10|nominal) ;; *) echo "converge: BENCH is vswr10 or nominal" >&2; exit 2 ;; esac
-	mkdir -p build/converge
+	rm -rf build/converge && mkdir -p build/converge
 	cp loads/$(BENCH).spice build/converge/load.spice
-	stop=$$(awk '/^tran 20p/{print $$3}' benches/$(BENCH).sp); \
-	until="$(UNTIL)"; sed -e "s#STOP#$${until:-$$stop}#" benches/converge.sp > build/converge/converge.sp
-	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "converge"\ndeck = "build/converge/converge.sp"\npost = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"\nminutes = 240\n' \
+	stop=$$(awk '/^tran 20p/{print $$3}' benches/$(BENCH).sp); until="$(UNTIL)"; until=$${until:-$$stop}; \
+	options=$$(sed -n 's/^\.option //p' benches/$(BENCH).sp); \
+	sed -e "s#STOP#$$until#" -e "s#STEP#20p#g" -e "s#OPTIONS#$$options#" benches/converge.sp \
+	    > build/converge/standard.sp; \
+	sed -e "s#STOP#$$until#" -e "s#STEP#5p#g" \
+	    -e "s#OPTIONS#method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13#" benches/converge.sp \
+	    > build/converge/fine.sp
+	{ echo 'include = "$(CONFIG)"'; for run in standard fine; do \
+	    printf '[[bench]]\nname = "%s"\ndeck = "build/converge/%s.sp"\n' $$run $$run; \
+	    printf 'post = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"\nminutes = 240\n'; done; } \
 	    > build/converge/converge.toml
-	$(SIGNOFF) sim build/converge/converge.toml converge --corner '$(CORNER)'
+	$(SIGNOFF) sim build/converge/converge.toml standard --corner '$(CORNER)' & \
+	$(SIGNOFF) sim build/converge/converge.toml fine --corner '$(CORNER)'; status=$$?; wait $$! && exit $$status
 
 # first crests from rest at code 15, |Gamma| 0.818 at 12 phases; this target defaults to ff_cold
 FIRST_CREST_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330

@@ -1,10 +1,11 @@
-converge: whole core at reltol 1e-4 and a 5 ps step
+converge: whole core from power-on, crests at given solver settings
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-* make converge copies this deck with the load and the stop time of the
-* bench it checks; its crests are held against that bench's own.
-.option method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* make converge copies this deck twice with the load of the bench it checks
+* and one stop time: once with that bench's options and 20 ps step, once at
+* reltol 1e-4 with a 5 ps step and ngspice's own trtol.
+.option OPTIONS
 
 *------------------------------------------------------------------
 * sources, board, DUT
@@ -22,7 +23,7 @@ converge: whole core at reltol 1e-4 and a 5 ps step
 .control
 set num_threads=1
 save v(sw) v(xcore.xpower.xstage.mid)
-tran 5p STOP 0 5p uic
+tran STEP STOP 0 STEP uic
 wrdata crest.txt v(sw) v(xcore.xpower.xstage.mid)
 let points = length(time)
 echo "points = $&points"

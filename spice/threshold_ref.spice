@@ -4,32 +4,35 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-XRlt    vref  thi   vss  rppd  w=1u  l=15.245u b=0               $ 3 of 50 parts, 66 kohm for 15 uA
-XRlm    thi   tlo   vss  rppd  w=1u  l=15.245u b=0               $ 3 of 50 parts
-XRlb    tlo   vss   vss  rppd  w=1u  l=227.33u b=0               $ 44 of 50 parts, lengths include the heads
+XRlt    vref  thi   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts, 66 kohm for 15 uA
+XRlm    thi   tlo   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts
+XRlb    tlo   vss   vss  rppd  w=1u    l=227.33u b=0                 $ 44 of 50 parts, lengths include the heads
+
+* limited rail
+XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ as in the detector
+XRlim   vlim  vss   vss  rppd  w=0.5u  l=3000u b=0                    $ about 2 uA bleed
+XClim   vlim  vss   cap_cmim  w=16u    l=16u                          $ 0.4 pF, the loads are steady
 
 * bias reference
-XRref   vref  nb    vss  rppd  w=0.5u  l=283u b=0                 $ 3.8 uA, as in the detector
-XMnd    nb    nb    vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1
-XMbh1   vth_hi nb   vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1     $ 8 uA replica bleed
-XMbh2   vth_hi nb   vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1
-XMbl1   vth_lo nb   vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1
-XMbl2   vth_lo nb   vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1
-XMns    ns    nb    vss  vss  sg13_lv_nmos w=1u    l=2u   ng=1     $ 4 uA into the vaux mirror
+XRref   vref  nb    vss  rppd  w=0.5u  l=283u  b=0                    $ 3.8 uA, as in the detector
+XMnd    nb    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1
+XMbh    vth_hi nb   vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2      $ 7.6 uA replica bleed
+XMbl    vth_lo nb   vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2
+XMns    ns    nb    vss  vss  sg13_lv_nmos w=2u    l=4u    ng=1      $ 1.9 uA into the lift mirror
 XMcas   pb    vdd   ns   vss  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * lift current mirror
-XMpd    pb    pb    vaux vaux sg13_hv_pmos w=1u    l=1u   ng=1
-XMph    lhi   pb    vaux vaux sg13_hv_pmos w=2u    l=1u   ng=1     $ 8 uA, one detector unit
-XMpl    llo   pb    vaux vaux sg13_hv_pmos w=2u    l=1u   ng=1
+XMpd    pb    pb    vlim vlim sg13_hv_pmos w=4u    l=2u    ng=1
+XMph    lhi   pb    vlim vlim sg13_hv_pmos w=8u    l=2u    ng=1      $ 3.8 uA, one detector unit
+XMpl    llo   pb    vlim vlim sg13_hv_pmos w=8u    l=2u    ng=1
 
 * replica level shifts
-XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=2u    l=0.5u ng=1     $ detector unit
-XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=2u    l=0.5u ng=1
+XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detector unit, 4.5 um2
+XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=6u    l=0.75u ng=1
 
 * replica followers
-XMfh    vaux  lhi   vth_hi vss sg13_hv_nmos w=1.31u l=0.5u ng=1     $ detector crest current density
-XMfl    vaux  llo   vth_lo vss sg13_hv_nmos w=1.31u l=0.5u ng=1
-XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                   $ half the hold cap, one comparator input
+XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=5.22u l=1.5u  ng=1      $ detector crest current density
+XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=5.22u l=1.5u  ng=1
+XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                        $ 0.375 pF, one comparator input
 XClf    vth_lo vss  cap_cmim  w=15.8u  l=15.8u
 .ends

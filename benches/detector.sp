@@ -65,7 +65,7 @@ Xthr    vref_thr vth_hi vth_lo reset vaux_thr vdd_thr 0 threshold_ref
 *------------------------------------------------------------------
 .control
 set num_threads=1
-let g = 0.696
+let g = 0.715
 let errmax = 0 * vector(8)
 let worst = 0
 let wrong = 0

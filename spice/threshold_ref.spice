@@ -4,9 +4,11 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-XRlt    vref  thi   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts, 66 kohm for 15 uA
-XRlm    thi   tlo   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts
-XRlb    tlo   vss   vss  rppd  w=1u    l=227.33u b=0                 $ 44 of 50 parts, lengths include the heads
+* The taps sit 0.034 vref above 0.94 and 0.88, which removes the detector's offset at tt
+* (crest against DC follower drop and lift overshoot). Trim them here, not in the replicas.
+XRlt    vref  thi   vss  rppd  w=1u    l=6.347u  b=0                 $ 1.28 of 50 parts, 66 kohm for 15 uA
+XRlm    thi   tlo   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts, the 0.3 V between thresholds
+XRlb    tlo   vss   vss  rppd  w=1u    l=236.23u b=0                 $ 45.72 of 50 parts, lengths include the heads
 
 * limited rail
 XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ as in the detector
@@ -31,8 +33,8 @@ XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detec
 XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=6u    l=0.75u ng=1
 
 * replica followers
-XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=5.22u l=1.5u  ng=1      $ detector crest current density
-XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=5.22u l=1.5u  ng=1
+XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ detector crest current density
+XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=4.97u l=1.5u  ng=1
 XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                        $ 0.375 pF, one comparator input
 XClf    vth_lo vss  cap_cmim  w=15.8u  l=15.8u
 .ends

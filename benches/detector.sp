@@ -43,7 +43,7 @@ Bpk     pk    0  v = (time < 130n ? pk0 : time < 230n ? pk1 : time < 330n ? pk2 
 +                     time < 530n ? pk4 : time < 630n ? pk5 : time < 730n ? pk6 : pk7)
 Rpk     pk    0  1meg
 Bsw     sw_src 0 v = v(pk) * ((1 - sel) * v(crest_broad) + sel * v(crest_sharp))
-Rsw     sw_src sw 3
+Rsw     sw_src sw 3                                 $ about the switch stack's on-resistance
 
 *------------------------------------------------------------------
 * load
@@ -65,7 +65,8 @@ Xthr    vref_thr vth_hi vth_lo reset vaux_thr vdd_thr 0 threshold_ref
 *------------------------------------------------------------------
 .control
 set num_threads=1
-let g = 0.715
+* reading = 4.4 V + 5 (vdet - vth_lo) / g, with g the chain gain centred over the corners
+let g = 0.722
 let errmax = 0 * vector(8)
 let worst = 0
 let wrong = 0

@@ -11,17 +11,17 @@ XRlm    thi   tlo   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 p
 XRlb    tlo   vss   vss  rppd  w=1u    l=236.23u b=0                 $ 45.72 of 50 parts, lengths include the heads
 
 * limited rail
-XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ as in the detector
+XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ one drop keeps vlim under 3.0 V on the bleed alone
 XRlim   vlim  vss   vss  rppd  w=0.5u  l=3000u b=0                    $ about 2 uA bleed
 XClim   vlim  vss   cap_cmim  w=16u    l=16u                          $ 0.4 pF, the loads are steady
 
 * bias reference
 XRref   vref  nb    vss  rppd  w=0.5u  l=283u  b=0                    $ 3.8 uA, as in the detector
 XMnd    nb    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1
-XMbh    vth_hi nb   vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2      $ 7.6 uA replica bleed
+XMbh    vth_hi nb   vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2      $ 7.6 uA, the largest the replica budget allows
 XMbl    vth_lo nb   vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2
 XMns    ns    nb    vss  vss  sg13_lv_nmos w=2u    l=4u    ng=1      $ 1.9 uA into the lift mirror
-XMcas   pb    vdd   ns   vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMcas   pb    vdd   ns   vss  sg13_hv_nmos w=1u    l=0.45u ng=1      $ holds ns low, mirror off without vdd
 
 * lift current mirror
 XMpd    pb    pb    vlim vlim sg13_hv_pmos w=4u    l=2u    ng=1
@@ -29,11 +29,11 @@ XMph    lhi   pb    vlim vlim sg13_hv_pmos w=8u    l=2u    ng=1      $ 3.8 uA, o
 XMpl    llo   pb    vlim vlim sg13_hv_pmos w=8u    l=2u    ng=1
 
 * replica level shifts
-XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detector unit, 4.5 um2
+XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detector unit at its current, 4.5 um2 for 2.1 mV
 XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=6u    l=0.75u ng=1
 
 * replica followers
-XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ detector crest current density
+XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ detector crest current density, 7.5 um2 for 2.6 mV
 XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=4.97u l=1.5u  ng=1
 XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                        $ 0.375 pF, one comparator input
 XClf    vth_lo vss  cap_cmim  w=15.8u  l=15.8u

@@ -5,7 +5,7 @@
 * read_cycles set to the number of whole 100 ns cycles in the run. The
 * reading is taken at the end of each acquisition window and held against
 * the true sw peak of the same window.
-let read_gain = 0.742
+.include $ROOT/benches/reading_gain.ctl
 let read_worst = -1
 let read_count = 0
 let read_cycle = 5

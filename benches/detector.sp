@@ -65,8 +65,8 @@ Xthr    vref_thr vth_hi vth_lo reset vaux_thr vdd_thr 0 threshold_ref
 *------------------------------------------------------------------
 .control
 set num_threads=1
-* reading = 4.4 V + 5 (vdet - vth_lo) / g, with g the chain gain centred over the corners
-let g = 0.722
+.include $ROOT/benches/reading_gain.ctl
+let g = read_gain
 let errmax = 0 * vector(8)
 let worst = 0
 let wrong = 0

@@ -16,7 +16,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth hv layout merged loads typ loadpull converge first-crest model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv layout merged loads typ loadpull converge first-crest crossings model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -141,6 +141,18 @@ first-crest: build
 	                value["peak_cycle_" p], value["mid_peak_v_" p] } \
 	        printf "worst %.3f V at %s deg, mid %.3f V\n", value["worst_peak_v"], value["worst_phase_deg"], \
 	            value["worst_mid_peak_v"] }' $(FIRST_CREST_LOG)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS       := ss_cold_high ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
+CROSSING_BENCHES := detector power_loss power_shift power_vcasc compare_offset compare_delay \
+                    compare_phase monitor_stress
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench $$corner"; done; done | \
+	xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/blocks/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/signoff/crossing_$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?"; grep "^row\|Error\|error" build/crossings/$$0_$$1.log | head -5'
 
 model-sweep:
 	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1

@@ -157,3 +157,101 @@ The second review read the plan and the requirements without simulating.
        with the Q 25 loss of L0 between that plane and sw, in the model and
        in the benches.
      - tests/test_loads.py; model/network.py
+
+3 Findings on the first whole core
+----------------------------------
+
+The first whole core (schematic, four corners) was read as netlists and
+waveforms, with short runs at one corner. The locked corners gained ff_hot,
+the loop sweep moved to every slow and fast corner, and the mismatch row now
+judges mean plus three sigma. No limit was eased. The runs named below are
+described in the datasheet, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At tt, code 7, VSWR 10:1, the detector read 4.49 V against a true
+       4.84 V: the lift node of the PMOS level shift lagged the 30 V/ns
+       crest, so the loop stepped down at a true 4.76 V.
+     - serious
+     - The lift node is its own 1:4 capacitive divider from sw (50 fF from
+       sw, 116 fF to vss less its MOS loads), so the shift PMOS carries only
+       its bias at the crest and the reading no longer depends on the crest's
+       slope. The detector bench drives the broad crest of the nominal load
+       and the sharp crest of VSWR 10:1, both cut from power-stage runs.
+     - detector bench, error_broad_v and error_sharp_v at every corner;
+       core_reading_nominal and core_reading_vswr10 (every control cycle in
+       the whole core)
+   * - C2
+     - The first crest at ff_cold, code 15, phase 10 deg, reached 5.30 V.
+     - serious
+     - The bank unit grew from 135 fF to 200 fF, so code 15 holds more
+       capacitance when the feed coil dumps its first half period of
+       current. A softer start would need an enable and a timer in the
+       driver. The first-crest sweep reads at most 4.80 V at ff_cold and
+       4.51 V at ff_hot, at 0 deg, with the first crest the highest at every
+       phase.
+     - make first-crest (datasheet, section 5); vswr10_peak at every corner
+   * - C3
+     - In reset the detector follower's gate-drain reached 3.465 V at
+       ff_cold, with its drain and the lift mirror on vaux.
+     - serious
+     - The follower's drain, the lift mirror and each replica run from a
+       rail one sg13_hv PMOS drop below vaux, at most 2.94 V, and the bias
+       mirror switches off with vdd. The worst monitor gate voltage is
+       2.90 V (ff_hot, follower in reset).
+     - benches/blocks/monitor_stress.sp in every supply state;
+       hv_gate_nominal and hv_gate_vswr10 print every sg13_hv device
+   * - C4
+     - The mismatch row passed on the largest of ten samples, about 1.5
+       sigma, with 10 mV of sigma in each replica follower.
+     - serious
+     - The row judges mean plus three sigma. Followers and shifts are sized
+       for 0.75 to 2.6 mV of sigma at the tap (36 um2 for the detector's
+       devices, 4.5 and 7.5 um2 for the replicas').
+     - detector_mismatch and detector_decisions_mismatch, ten seeds
+   * - C5
+     - The peak rows were read with relaxed solver settings, 14 mV low.
+     - serious
+     - The whole-core benches run trapezoidal integration at reltol 1e-4 and
+       a 20 ps step, and each crest is interpolated from its three highest
+       samples (tools/crest.py). Gear had read a stage crest 58 mV low at
+       the same step.
+     - make converge at tt and ff_cold against a 5 ps run
+   * - C6
+     - Corners that share a supply shared a load, and the level shifter's
+       rail read 3.04 V at ff_hot.
+     - moderate
+     - The load file's control block finds the run's corner by supply and
+       temperature and alters the load to that corner's phase. The
+       shifter's limiter is 12 um, so its rail holds 2.95 V at ff_hot.
+     - vswr10 at all five corners; power_shift at ff_hot
+   * - C7
+     - The flow script printed its own derate setting.
+     - moderate
+     - The timing script times the worst setup and hold paths before and
+       after the derate and prints the derate that the tool applied.
+     - logic_derate, with the planted fault dropped_derate
+   * - C8
+     - 45.4 % and 11.43 dBm at ss_hot before any layout loss.
+     - moderate
+     - A 2000 um switch, a 1.45 pF mid capacitor, a faster driver and a
+       cascode bias that tracks temperature. The loss budget at ss_hot is
+       given in the datasheet, section 4.
+     - nominal at ss_hot; stage bench (clesta_stage) on the extraction
+   * - C9
+     - 235 CPU-minutes for the first core's CI with four corners.
+     - moderate
+     - The drawn stage is simulated with its parallel fingers merged, the
+       detector lost 16 of its 27 transistors, and trtol stays at 7 beside
+       the logic bridges. The benches start from the all-zero state (uic),
+       which the 0 V ramp of every source defines. CI prints the CPU time of
+       each signoff run.
+     - .ci/run, cpu_minutes lines

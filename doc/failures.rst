@@ -57,8 +57,61 @@ pull-up in the 14-transistor cell bring it to 6.0 ns at ss_hot.
 **Bank unit too small.** 1.9 pF of series capacitance reached only q =
 1.154 at code 15, so the unit grew from 125 fF to 135 fF.
 
+**Wider cascode raised mid.** A 1400 to 2000 um cascode, or 16, 60 or 100
+fingers, lifted mid to 1.5 to 1.8 V at ff_cold, because the kit's sg13_hv
+gate resistance lets the cascode's gate follow sw. The cascode stays at
+1000 um in 30 fingers.
+
+**Mid capacitor removed.** It gained 2.7 points of efficiency but mid reached
+1.85 V. It was trimmed from 1.8 pF to 1.45 pF instead.
+
+**vcasc of 1.64 V at ff_hot.** The diode stack of the divider falls with
+temperature, which put 3.36 V on the cascode's gate-drain at a 5 V peak and
+starved the hot corners of drive. The lower leg is now rsil, whose positive
+temperature coefficient cancels the diodes.
+
+**Limited rail of 3.00 V in reset at ff_hot.** A 24 um limiter let the rail
+rise when the latch draws less current in reset. A 12 um limiter holds it
+at 2.95 V, and power_shift checks the reset state.
+
+**Gate rise of 79 ps with the 2000 um switch.** The first driver upsize sped
+only the rise and lengthened the on-time. Balanced widths brought the rise
+to 56 ps at ss_hot.
+
+**First crest at code 15 of 5.29 V at 0 deg, ff_cold.** The 135 fF unit left
+too little capacitance at code 15 when the feed coil dumps its first half
+period of current. The 200 fF unit holds it to 4.80 V.
+
 2 Peak detector and thresholds
 ------------------------------
+
+**Lift lagged the sharp crest.** The second cut kept the PMOS lift and its
+current source but read 0.35 V low on the VSWR 10:1 crest in the core. The
+lift node is now a 1:4 capacitive divider from sw in its own right, so the
+PMOS only holds its DC level.
+
+**Replica width stepped the wrong way.** A wider replica follower has a
+lower V_GS, so vth_lo rose and the reading fell (0.26 V of error). The step
+was reversed.
+
+**Tap ratio moved by 2.5 % over corners.** The shift PMOS gate couples any
+lift tracking error into the tap. The divider was doubled to 100 fF and
+400 fF and the MOS loads on the lift made smaller.
+
+**ff corners read about 0.1 V low.** At bcs the MIM capacitors fall by about
+10 % while the MOS capacitance on the lift does not, so the lift lags. Not
+solved. The chain gain and the ladder taps are centred over the corners
+instead, which leaves 0.11 V at ff_cold and 0.10 V at ss_hot.
+
+**Replica follower at 3 um length.** It gained area but did not track the
+1.5 um detector follower at ff_cold (31 mV). Both now have equal length.
+
+**Lift current of 15 uA.** After reset at ss_cold vdet was still rising at
+the strobe, and two to four decisions went wrong. The lift current is 30 uA.
+
+**Limited rail short of headroom.** A 10 um diode left too little at
+ss_cold. It is 20 um in two fingers with an 8 uA bleed, which still leaves
+only about 0.2 V for the lift mirror at a 5 V crest.
 
 **Level shift slew-limited.** In the first cut the lift node sat 0.31 V
 below tap plus V_GS at a 5 V peak, because a large follower gate and 40 uA
@@ -71,10 +124,12 @@ reading by 32 to 49 mV. Fewer units and a trimmed bottom capacitor fixed it.
 **Hold node unsettled at the strobe.** The settling time is about
 C nVt / I, so the hold capacitor became 0.75 pF with about 4 uA of bleed.
 
-**Wrong hi decision near 4.9 V.** The detector bench found one wrong hi
-decision at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only
-about 8 mV above vth_hi. The replica followers are small (about 10 mV sigma
-each). Not fixed yet, so detector_decisions stays in signoff/pending.
+**Wrong hi decision near 4.9 V.** The second cut made one wrong hi decision
+at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only about 8 mV
+above vth_hi, because the replica followers had about 10 mV of sigma each.
+The replicas now have 2.1 and 2.6 mV. One of ten samples at ss_cold still
+latched "below" on the lo comparator with vdet 14 mV above vth_lo, at the
+new common mode of 0.6 to 0.75 V (listed in signoff/pending).
 
 3 Comparator and phase generator
 --------------------------------
@@ -125,6 +180,19 @@ by half and the time by 2.4x, with the peak 14 mV lower over a 0.7 us run.
 capacitor as 1 F, which stopped a run at 450 ns with a time step too small.
 Every load is now a series R-L-C whose spare element stays small in
 reactance.
+
+**Peaks read low by the solver.** At a 20 ps step, Gear integration read the
+first crest of a stage run at ff_cold 58 mV below a 5 ps run, and reltol
+1e-3 read the whole core's first crest 5.8 mV low. The benches use
+trapezoidal integration at reltol 1e-4 and interpolate each crest. A
+trapezoidal run then stopped with a time step too small at the end of the
+supply ramp, on the antenna node, which had no DC path between C0 and the
+load's series capacitor. A 1 Mohm return fixed it.
+
+**Time points tripled by the drawn stage.** Magic extracts every gate finger
+of the stage as a device, 535 in all, against 6 in the schematic. The
+benches simulate the extraction with parallel fingers merged into
+multi-finger devices.
 
 **Comparison read as a redirect.** `let x = a > b` in ngspice's control
 language is an output redirect, which voided the first nominal run at its

@@ -18,6 +18,18 @@ The feed coil (6.4 nH), the output filter (43 nH and 0.70 pF) and the antenna
 are board parts. Both coils are modelled with the series resistance of Q 25
 at 915 MHz.
 
+The cascoded switch (a 2000 um sg13_lv switch under a 1000 um sg13_hv
+cascode, with 1.45 pF of MIM at their middle node) and the bank (four
+binary bits of 200 fF cap_cmim units, each with a drain shunt of 0.6 of the
+unit and an sg13_hv switch) form the drawn cell pa_stage, 260 um by 109 um.
+The detector taps sw through a 1:4 capacitive divider, lifts the tap through
+a PMOS shift whose own node is a second 1:4 divider from sw, and holds the
+crest on an sg13_hv follower. Both thresholds come from an rppd ladder on
+vref through replica paths of the same shift and follower, scaled to the
+detector's crest current density. The ladder taps sit at 0.914 and 0.974 of
+vref, which places the thresholds at 4.4 V and 4.7 V at sw after the
+follower's crest-to-DC difference.
+
 2 Pins
 ------
 

@@ -20,14 +20,20 @@ board parts of Q 25, so they belong to the testbenches.
 ```
  board                        clesta_core
  vdd --[L_feed 6.4 nH]--+---- sw ----------------------------------------------+
-                        |      pa_driver -> pa_switch (sg13_lv + sg13_hv cascode)|
- rf_in ---------------------> gate          vcasc: rppd divider from vaux     |
-                        |                                                     |
- antenna <--[C0]--[L0]--+      cap_bank (4 bits) <- level_shift x4 <- code    |
+                        |      pa_driver -> pa_stage (drawn): sg13_lv switch, |
+ rf_in ---------------------> gate          sg13_hv cascode, 4-bit bank      |
+                        |                  casc_bias -> vcasc (rppd, rsil)    |
+ antenna <--[C0]--[L0]--+                  level_shift x4 <- code            |
                                peak_detector -> vdet --+-> comparator hi --+   |
  vref 1.0 V ---------------->  threshold_ref -> vth ---+-> comparator lo --+-> clesta_search
  clk 10 MHz, rst_n --------->  phase_gen -> strobe, det_reset             alarm, code[3:0]
 ```
+
+The cascoded switch and the bank with its switches form one drawn cell,
+pa_stage, laid out by a Magic script (layout/pa_stage.tcl). Every bench that
+holds it simulates its extraction, with Magic's parallel gate fingers merged
+into multi-finger devices (tools/merge_fingers.py). The other blocks are
+simulated as schematics with junction areas and estimated wire loads.
 
 The search starts with the whole bank on (code 15) while rst_n is low. In
 every 100 ns control cycle it adds one step of capacitance when the peak is
@@ -71,8 +77,8 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | installs the Python packages, builds the logic, and runs the whole core at tt into the nominal load |
-| `make check` | the project's tests (load generator, class-E model, netlist writer) |
+| `make typ` | installs the Python packages, builds the logic and the drawn stage, and runs the whole core at tt into the nominal load |
+| `make check` | the project's tests (load generator, class-E model, netlist writer, crest interpolation, finger merge, stress measures) |
 
 Further targets:
 
@@ -80,8 +86,11 @@ Further targets:
 |---|---|
 | `make loadpull CORNER=ss_hot GAMMA=0.82 PHASE=135` | the whole core from power-on at that antenna and corner: peak, settle time, final code, Pout and efficiency |
 | `make loads` | regenerates loads/nominal.spice and loads/vswr10.spice with the model's worst phase at each corner |
+| `make extract` | draws pa_stage, writes build/extracted/pa_stage.spice and its merged form, and prints signoff's DRC, LVS and wiring capacitance |
+| `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at |Gamma| 0.818: the first crest and peak of each |
+| `make converge BENCH=vswr10 CORNER=ff_cold UNTIL=1.2u` | that whole-core bench from power-on to UNTIL with its own solver settings and at reltol 1e-4 with a 5 ps step, side by side |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, passives against transistors) |
 | `make model-sweep CORNER=ff_cold` | not built yet (listed in signoff/pending) |
-| `make extract` | not built yet (listed in signoff/pending) |
 | `make logic-bench`, `make logic-reset` | the search RTL's self-checking bench and reset test in Icarus |
 | `bash flow/run_flow.sh` | the search logic through the stock OpenROAD flow, timed at the slow and fast corners |
 
@@ -94,12 +103,15 @@ that is not a number and an unknown corner.
 
 The project is signed off by `signoff`, a tool it needs on the machine.
 `signoff run signoff/clesta.toml` runs every bench at the locked corners and
-holds each figure to the specification. Only a last line of SIGNOFF PASS is
+holds each figure to the specification, and `signoff run
+signoff/clesta_stage.toml` holds the drawn stage to DRC, LVS and its own
+efficiency row. Only a last line of SIGNOFF PASS is
 signed off. Every row and part that is not met or not built yet is listed in
 signoff/pending, which CI prints.
 
-The tools used are ngspice 45 with d_cosim and Verilator, Yosys, Python 3.11
-with NumPy, SciPy and scikit-rf, and the IHP SG13G2 PDK under PDK_ROOT.
+The tools used are ngspice 45 with d_cosim and Verilator, Yosys, OpenROAD,
+Magic, netgen and KLayout, Python 3.11 with NumPy, SciPy and scikit-rf, and
+the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 ## 5 Files
 
@@ -108,11 +120,12 @@ The files are laid out as below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the cores clesta_power, clesta_monitor and clesta_core |
+| layout/ | the Magic script of pa_stage and its plot script |
 | rtl/ | clesta_search.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks (nominal, vswr10, detector, current), block benches and logic benches |
+| benches/ | the sign-off decks (nominal, vswr10, detector, current, stage), their control includes, block benches and logic benches |
 | loads/ | generated antenna loads, written by model/loads.py |
 | model/ | the numpy class-E model and the load generator |
 | flow/ | synthesis scripts, the stock-flow settings and the timing script |
-| tools/ | the netlist writer for the kit cells and the datasheet plots |
+| tools/ | the netlist writer for the kit cells, crest interpolation, finger merge, stress measures, crest shapes and the datasheet plots |
 | doc/ | datasheet, design review and design failures |
 | tests/ | pytest tests, planted faults |

@@ -59,7 +59,7 @@ cells (sg13g2_buf_1).
 The host keeps rf_in low while idle, starts it at least 300 ns after vaux is
 up, and raises rst_n 100 ns after rf_in starts. It lowers rst_n before it
 stops rf_in, so a gap in the drive always restarts from code 15. The
-testbenches ramp vdd and vaux together from 0 V in 200 ns with clk running,
+testbenches ramp vdd, vaux and vref together from 0 V in 200 ns with clk running,
 start rf_in at 500 ns and raise rst_n at 600 ns. All times count from the
 start of that ramp.
 
@@ -71,61 +71,168 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from one run of ``.ci/run`` (``signoff run
-signoff/clesta.toml``) on 2026-12-21. All are from the schematic, with
-junction areas and estimated wire loads, at the four locked corners (tt;
-ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V,
--40 C). VSWR 10:1 loads sit at the model's worst phase for each supply.
-The last column gives the specification's limit, or for the stress rows the
-device rating or the budget of the plan.
+The figures below come from one run of ``.ci/run`` on a clean clone on
+2026-12-22 (commit 6f6ccf5), at the five locked corners (tt; ss_hot, ss,
+1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V, -40 C;
+ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The nominal and
+vswr10 rows are from the whole core, with pa_stage as its extraction
+(capacitance only, parallel fingers merged) and the other blocks as
+schematics with junction areas and estimated wire loads. The stage rows
+are from the drawn pa_stage alone (clesta_stage), the detector rows from
+the schematic detector bench. Each VSWR 10:1 load sits at the model's worst
+phase for its own corner. The last column gives the specification's limit,
+or for the stress rows the device rating or the plan's budget.
 
-================================== ========= ========= ========= ========= ========
-Parameter                          tt        ss_hot    ss_cold   ff_cold   Bound
-================================== ========= ========= ========= ========= ========
-Output power, 50 ohm (dBm)         12.65     11.43     12.41     13.53     11 min
-Drain efficiency, 50 ohm (%)       50.7      45.4      52.8      54.3      45 min
-Peak from power-on, 50 ohm (V)     4.37      3.74      4.10      4.96      5.0 max
-Peak from power-on, VSWR 10:1 (V)  4.99      4.75      4.87      5.30      5.0 max
-Settling, VSWR 10:1 (us)           1.35      2.05      1.75      1.15      3.0 max
-Final code, VSWR 10:1              7         0         3         9
-sg13_lv drain peak, VSWR 10:1 (V)  1.40      1.24      1.38      1.42      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)  3.19      2.96      2.98      3.54      3.3
-Off bank switch drain-gate (V)     2.73      2.60      2.67      2.42      3.0
-Bank gate high level (V)           2.78      2.67      2.47      2.90      3.0 max
-vcasc when rf_in starts (V)        1.74      1.74      1.83      1.72
-Detector reading error (V)         0.036     0.091     0.090     0.087     0.15 max
-vdet at a 2.5 V peak (V)           0.575     0.524     0.581     0.616
-Hi / lo threshold at sw (V)        4.74/4.44 4.79/4.49 4.76/4.46 4.77/4.47
-================================== ========= ========= ========= ========= ========
+======================================== ========= ========= ========= ========= ========= ========
+Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
+======================================== ========= ========= ========= ========= ========= ========
+Output power, 50 ohm (dBm)               12.67     11.54     12.33     13.54     12.83     11 min
+Drain efficiency, 50 ohm (%)             52.6      48.1      54.2      55.8      50.0      45 min
+Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
+Peak from power-on, 50 ohm (V)           4.00      3.50      3.76      4.49      4.21      5.0 max
+Peak from power-on, VSWR 10:1 (V)        4.45      4.31      4.47      4.79      4.49      5.0 max
+Settling, VSWR 10:1 (us)                 1.55      2.05      1.95      1.55      1.65      3.0 max
+Final code, VSWR 10:1                    5         0         1         5         4
+Settled peak, VSWR 10:1 (V)              4.41      4.29      4.46      4.35      4.35
+sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.31      1.35      1.35      1.36      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.61      2.43      2.58      3.03      2.71      3.3
+Worst sg13_hv gate voltage (V)           2.77      2.69      2.58      3.03      3.08      3.3
+Off bank switch drain-gate (V)           2.38      2.33      2.47      2.37      2.38      3.0
+Bank gate high level (V)                 2.68      2.57      2.40      2.82      2.98      3.0 max
+vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
+Detector error, bench, broad crest (V)   0.035     0.103     0.044     0.113     0.066     0.15 max
+Detector error, bench, sharp crest (V)   0.026     0.101     0.038     0.112     0.060     0.15 max
+Reading error in the core, 50 ohm (V)    0.45      0.58      0.38      0.33      0.53      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.36      0.46      0.33      0.30      0.47      0.15 max
+Hi / lo threshold at sw (V)              4.73/4.44 4.71/4.41 4.73/4.43 4.82/4.52 4.77/4.46
+======================================== ========= ========= ========= ========= ========= ========
 
-The reading error over 10 fixed-seed mismatch samples at tt is at most
-0.129 V. The monitor and logic draw 136 uA at tt (current bench), of which
-the detector takes 47.5 uA, the replicas 39.0 uA, the ladder 15.0 uA and
-the logic 3.4 uA. The peak at VSWR 10:1 at ff_cold is the first crest after
-rf_in starts, at code 15, and misses the 5.0 V limit. The detector bench
-also found one wrong hi decision at ss_hot and two in ten mismatch samples.
-Both are listed open in signoff/pending.
+Over ten fixed-seed mismatch samples at tt the detector's error is 0.085 V
+at mean plus three sigma, and no decision is wrong. The monitor and logic
+draw 139.5 uA at tt (current bench): the detector 55.9 uA, the replicas
+35.2 uA, the ladder 15.0 uA and the logic 3.4 uA. The highest crest at
+VSWR 10:1 is the first one after rf_in starts at ff_cold and ff_hot, and a
+crest of the loop's last steps elsewhere.
+
+The loss budget of the power block (driver, bias, extracted stage and
+shifters) into 50 ohm at ss_hot, code 0, is given below. It comes from one
+run of the power_loss block bench (``signoff sim
+benches/blocks/crossings.toml power_loss --corner ss_hot``), which gives
+11.62 dBm and 48.1 %. Switch conduction is the channel loss of the two
+devices less the middle-node item. sw is still at 0.75 V when the gate
+rises, so the stage is not at zero-voltage switching.
+
+==================================== ==========
+Item                                 mW
+==================================== ==========
+From vdd through the feed coil       30.18
+Into the load                        14.51
+Feed coil                            2.22
+Filter coil                          2.87
+Switch conduction                    3.49
+Middle-node charge                   5.52
+Bank                                 0.00
+Other, by difference                 1.58
+==================================== ==========
 
 5 Curves
 --------
 
 The model's peak from power-on at VSWR 10:1 over the antenna phase is shown
-below for each corner, with the loop on. The vswr10 loads of the benches use
-the highest point of each supply's curve.
+below for each corner, with the loop on. It still uses first-cut stage
+figures of the earlier 135 fF bank, and each corner's load in
+loads/vswr10.spice sits at the highest point of that corner's curve.
 
 .. image:: plots/model_peak_vs_phase.png
 
-The vswr10 bench at tt is shown below cycle by cycle (schematic, the run
-above). The bank starts full, steps down while the reading is below 4.4 V
-and holds at code 7.
+The vswr10 bench at tt of the run in section 4 is shown below cycle by
+cycle. The bank starts full, steps down while the reading is below 4.4 V and
+holds at code 5. Because the reading in the core is high, the loop holds
+the true peak near 4.40 V rather than between 4.4 and 4.7 V.
 
 .. image:: plots/vswr10_tt_cycles.png
 
-6 Limitations
+The first crest from rest at code 15 is given below for 12 phases at
+|Gamma| 0.818 (``make first-crest``, driver, bias, extracted stage and
+shifters with the board parts, one run at each corner). At every phase the
+first crest is the highest of the run.
+
+========== ========= ========= ============ ============
+Phase      ff_cold   ff_hot    ff_cold mid  ff_hot mid
+(deg)      crest (V) crest (V) (V)          (V)
+========== ========= ========= ============ ============
+0          4.817     4.523     1.350        1.316
+30         4.731     4.434     1.350        1.316
+60         4.615     4.324     1.391        1.344
+90         4.554     4.267     1.418        1.376
+120        4.516     4.231     1.460        1.382
+150        4.487     4.205     1.415        1.316
+180        4.463     4.183     1.343        1.305
+210        4.474     4.195     1.343        1.305
+240        4.483     4.204     1.343        1.305
+270        4.499     4.222     1.342        1.306
+300        4.539     4.262     1.342        1.306
+330        4.651     4.372     1.344        1.309
+========== ========= ========= ============ ============
+
+The drawn stage is shown below (layout/pa_stage.tcl, 260 um by 109 um). The
+bank's 15 unit columns sit between one dummy column at each edge, the sw bus
+runs on TopMetal1 over them, vss on TopMetal2 along both long edges, and the
+switch's 400 fingers lie under the middle-node plate.
+
+.. image:: plots/pa_stage_layout.png
+
+6 Crossings and solver settings
+-------------------------------
+
+Each block's shortest bench was run once outside CI at the crossings that
+the ranges allow (``make crossings``, schematic blocks, extracted stage).
+Every block works at every crossing. The table below gives the figures
+nearest their bounds.
+
+================================ ============= ============= ============= ============= ==========
+Figure                           ss -40 C      ff 105 C      ss 105 C      ff -40 C      Bound
+                                 1.26 V, wcs   1.14 V, bcs   1.14 V, bcs   1.26 V, wcs
+================================ ============= ============= ============= ============= ==========
+Detector error (V)               0.043         0.071         0.118         0.068         0.15 max
+Drain efficiency, 50 ohm (%)     55.3          48.7          47.9          55.9          45 min
+Comparator offset, hi (mV)       -0.04         -6.93         -0.04         -0.04
+Reset delay (ns)                 13.0          8.7           9.7           11.3          8 to 15
+Make before break (ns)           3.44          2.93          3.95          2.62          2 min
+Shifter rail (V)                 2.64          2.58          2.45          2.77          3.0 max
+vcasc (V)                        1.91          1.65          1.85          1.70
+Worst monitor hv gate (V)        2.72          2.53          2.45          2.91          3.3 max
+================================ ============= ============= ============= ============= ==========
+
+Two cases stand in signoff/pending. The hi comparator's offset reads
+-6.9 mV at ff, 105 C and 1.14 V, against under 0.1 mV elsewhere. vcasc
+there is 1.65 V, so a 5.0 V crest would put 3.35 V on the cascode's
+gate-drain, although the loop holds the crest well below that.
+
+The whole-core benches run trapezoidal integration at reltol 1e-4 and a
+20 ps step, and interpolate each crest (tools/crest.py). The vswr10 bench
+was run once more at tt and ff_cold from power-on to 3.3 us at a 5 ps step
+with ngspice's own trtol (the fine half of ``make converge``, 855,000 and
+873,000 time points, 65 and 67 CPU-minutes). The table below holds its
+crests against the run of section 4.
+
+=================================== ============ ============ ==========
+Figure                              Section 4    5 ps run     Difference
+=================================== ============ ============ ==========
+vswr10 peak at tt (V, at 1557 ns)   4.4509       4.4533       -2.5 mV
+vswr10 peak at ff_cold (V, 501 ns)  4.7867       4.7900       -3.3 mV
+sg13_lv drain peak at tt (V)        1.4044       1.4008       +3.5 mV
+sg13_lv drain peak at ff_cold (V)   1.3507       1.3500       +0.7 mV
+=================================== ============ ============ ==========
+
+7 Limitations
 -------------
 
 A stopped clk freezes the code, because the specification asks for no
-clock monitor. Detector errors are untrimmed. In the whole core the detector
-reads about 0.4 V low on the mismatched class-E waveform, and the first
-crest at ff_cold exceeds 5.0 V. The fast, hot corner, the model bench and
-the layout are not done yet. signoff/pending lists each with its reason.
+clock monitor. Detector errors are untrimmed. In the whole core the reading
+is 0.3 to 0.6 V high, so the loop protects the switch with margin but
+settles below its threshold into a mismatch. At ff_cold and |Gamma| 0.818
+at 120 deg the sg13_lv drain reaches 1.49 to 1.53 V at codes 8 to 12 (a
+block bench outside CI), a phase that the vswr10 bench does not run. The
+model bench, the loop sweep and the model's agreement are not built yet.
+signoff/pending lists each with its reason.

@@ -186,9 +186,10 @@ described in the datasheet, section 4.
        its bias at the crest and the reading no longer depends on the crest's
        slope. The detector bench drives the broad crest of the nominal load
        and the sharp crest of VSWR 10:1, both cut from power-stage runs.
-     - detector bench, error_broad_v and error_sharp_v at every corner;
-       core_reading_nominal and core_reading_vswr10 (every control cycle in
-       the whole core)
+     - detector bench, error_broad_v and error_sharp_v at every corner
+       (0.113 V worst); core_reading_nominal and core_reading_vswr10, every
+       control cycle in the whole core, where the case still holds in
+       another form: the reading is 0.3 to 0.6 V high (pending)
    * - C2
      - The first crest at ff_cold, code 15, phase 10 deg, reached 5.30 V.
      - serious
@@ -223,8 +224,9 @@ described in the datasheet, section 4.
      - The whole-core benches run trapezoidal integration at reltol 1e-4 and
        a 20 ps step, and each crest is interpolated from its three highest
        samples (tools/crest.py). Gear had read a stage crest 58 mV low at
-       the same step.
-     - make converge at tt and ff_cold against a 5 ps run
+       the same step. Against a 5 ps run of the whole 3.3 us the vswr10
+       crest reads 2.5 mV low at tt and 3.3 mV low at ff_cold.
+     - make converge at tt and ff_cold (datasheet, section 6)
    * - C6
      - Corners that share a supply shared a load, and the level shifter's
        rail read 3.04 V at ff_hot.
@@ -245,7 +247,8 @@ described in the datasheet, section 4.
      - A 2000 um switch, a 1.45 pF mid capacitor, a faster driver and a
        cascode bias that tracks temperature. The loss budget at ss_hot is
        given in the datasheet, section 4.
-     - nominal at ss_hot; stage bench (clesta_stage) on the extraction
+     - nominal at ss_hot (48.1 %, 11.54 dBm, stage extracted); stage
+       bench (clesta_stage, 48.2 %); power_loss at ss_hot
    * - C9
      - 235 CPU-minutes for the first core's CI with four corners.
      - moderate
@@ -253,5 +256,6 @@ described in the datasheet, section 4.
        detector lost 16 of its 27 transistors, and trtol stays at 7 beside
        the logic bridges. The benches start from the all-zero state (uic),
        which the 0 V ramp of every source defines. CI prints the CPU time of
-       each signoff run.
+       each signoff run. The case holds: 364 CPU-minutes with five corners,
+       30 to 40 for each whole-core run (pending).
      - .ci/run, cpu_minutes lines

@@ -3,16 +3,17 @@
 Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
 SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
 supply and to keep its switch node at or below 5.0 V for any antenna up to
-VSWR 10:1. The schematic delivers 12.65 dBm at tt and holds the VSWR 10:1
-peak to 4.99 V at tt, but the first crest at ff_cold still reaches 5.30 V
-(section 2). A fixed-tuned class-E stage into such a mismatch sees its
+VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
+12.67 dBm at tt and at least 11.54 dBm and 48.1 % at every corner, and holds
+the VSWR 10:1 peak to 4.79 V or less at the five locked corners (section 2).
+A fixed-tuned class-E stage into such a mismatch sees its
 switch peak exceed five times VDD. Clesta instead lowers the relative
 resonance q of its switch network with a four-bit switched-capacitor bank,
 driven by a peak detector, two StrongARM comparators and a SystemVerilog
 search with a dead zone.
 
 The circuits are hand-written SPICE subcircuits on the PDK's devices
-(sg13_lv, sg13_hv, cap_cmim, rppd). The feed coil and the output filter are
+(sg13_lv, sg13_hv, cap_cmim, rppd, rsil). The feed coil and the output filter are
 board parts of Q 25, so they belong to the testbenches.
 
 ## 1 Block diagram
@@ -42,34 +43,50 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from one run of `.ci/run` (that is, `signoff run
-signoff/clesta.toml`) on 2026-12-21. Every figure is from the schematic
-(transistors with junction areas and estimated wire loads), since no layout
-is drawn yet. The logic figures come from the RTL and its routed netlist.
+The figures below come from one run of `.ci/run` on a clean clone on
+2026-12-22 (commit 6f6ccf5, eight cores), whose `signoff run
+signoff/clesta.toml` simulated every bench at the five locked corners. The
+whole-core benches hold the drawn pa_stage as its extraction (capacitance
+only, fingers merged) and every other block as a schematic with junction
+areas and estimated wire loads; the table calls this "core, stage
+extracted". The detector and current benches are schematic. The logic
+figures come from the RTL and its routed netlist.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power, nominal load | 11 dBm min | 11.43 dBm (13.53 at ff_cold) | ss_hot | schematic, nominal bench | met |
-| Drain efficiency, nominal load | 45 % min | 45.4 % (54.3 at ff_cold) | ss_hot | schematic, nominal bench | met |
-| Peak from power-on, nominal load | 5.0 V max | 4.96 V | ff_cold | schematic, nominal bench | met |
-| Peak from power-on, VSWR 10:1 | 5.0 V max | 5.30 V (4.75 to 4.99 V elsewhere) | ff_cold | schematic, vswr10 bench | missed, pending |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.99 V | tt | schematic, vswr10 bench | met |
-| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot | schematic, vswr10 bench | met |
-| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.42 V | ff_cold | schematic, vswr10 bench | met |
-| Detector reading error, 2.5 to 5.0 V | 0.15 V max | 0.091 V | ss_hot | schematic, detector bench | met |
-| Same with mismatch, 10 fixed seeds | 0.15 V max | 0.129 V | tt | schematic, detector bench | met |
-| Monitor and logic current | 300 uA max | 136 uA | tt | schematic, current bench | met |
-| Wrong comparator decisions (project row) | 0 | 1 | ss_hot, and 2 of 10 samples | schematic, detector bench | missed, pending |
+| Output power, nominal load | 11 dBm min | 11.54 dBm (13.54 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency, nominal load | 45 % min | 48.1 % (55.8 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
+| Peak from power-on, nominal load | 5.0 V max | 4.49 V | ff_cold | core, stage extracted, nominal bench | met |
+| Peak from power-on, VSWR 10:1 | 5.0 V max | 4.79 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.45 V | tt | core, stage extracted, vswr10 bench | met |
+| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot | core, stage extracted, vswr10 bench | met |
+| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.40 V | tt | core, stage extracted, vswr10 bench | met |
+| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.113 V | ff_cold | schematic, detector bench | met |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.085 V | tt | schematic, detector bench | met |
+| Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.58 V nominal, 0.47 V VSWR 10:1 | ss_hot, ff_hot | core, stage extracted | missed, pending |
+| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
+| Monitor and logic current | 300 uA max | 139.5 uA | tt | schematic, current bench | met |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
-| Setup and hold slack, 5 % derate | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
+| Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
 | Routing violations | 0 | 0 | | stock flow | met |
+| DRC, LVS of pa_stage | 0 errors, match | 0, 38 devices and 8 ports match | | Magic layout, kit's KLayout deck, netgen | met |
 | Loop sweep, model agreement | | not measured | | model bench not built | pending |
 
-One vswr10 run at tt took 1137 s (19 minutes) of one thread, with eight
-whole-core runs side by side on eight cores. The whole `.ci/run` took 29
-minutes of wall time, and ended SIGNOFF OPEN: every failing row stands in
-signoff/pending.
+In the core the reading is 0.3 to 0.6 V high, although the detector bench
+meets its row on both crest shapes, so the loop holds its peak about 0.3 V
+below the 4.4 V threshold (settled at 4.29 to 4.46 V at VSWR 10:1). That
+errs on the safe side for the switch but costs output power into a
+mismatch. signoff/pending carries the case.
+
+The run took 76 minutes of wall time and 364 CPU-minutes: 363 for
+signoff/clesta.toml, of which each whole-core run took 30 to 40 CPU-minutes,
+and 1 for signoff/clesta_stage.toml. That is twice the 180 CPU-minutes that
+a two-core machine can spend, and stands in signoff/pending. The run ended
+SIGNOFF FAIL on clesta because the two in-core reading rows were not yet
+listed as pending; they were added from its output.
 
 ## 3 Use
 

@@ -124,6 +124,15 @@ reading by 32 to 49 mV. Fewer units and a trimmed bottom capacitor fixed it.
 **Hold node unsettled at the strobe.** The settling time is about
 C nVt / I, so the hold capacitor became 0.75 pF with about 4 uA of bleed.
 
+**Reading high in the core.** The whole-core benches read 0.3 to 0.6 V
+above the true peak at every corner, where the detector bench reads within
+0.113 V. Reset pulls the lift node from 1.40 V to 0.44 V and its release
+lifts it back by about 1 V, and the shift PMOS's gate couples both steps
+into the tap (-65 mV, then +66 mV against sw/5 in a tt run). The tap's
+divider settles with about 8 ns, so the first crests of each acquisition
+window are read about 50 mV high at the tap, and the peak hold keeps them.
+Not fixed yet (listed in signoff/pending).
+
 **Wrong hi decision near 4.9 V.** The second cut made one wrong hi decision
 at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only about 8 mV
 above vth_hi, because the replica followers had about 10 mV of sigma each.

@@ -6,15 +6,15 @@ supply and to keep its switch node at or below 5.0 V for any antenna up to
 VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
 12.67 dBm at tt and at least 11.54 dBm and 48.1 % at every corner, and holds
 the VSWR 10:1 peak to 4.79 V or less at the five locked corners (section 2).
-A fixed-tuned class-E stage into such a mismatch sees its
-switch peak exceed five times VDD. Clesta instead lowers the relative
-resonance q of its switch network with a four-bit switched-capacitor bank,
-driven by a peak detector, two StrongARM comparators and a SystemVerilog
-search with a dead zone.
+A fixed-tuned class-E stage into such a mismatch sees its switch peak
+exceed five times VDD. Clesta instead lowers the relative resonance q of its
+switch network with a four-bit switched-capacitor bank, driven by a peak
+detector, two StrongARM comparators and a SystemVerilog search with a dead
+zone.
 
 The circuits are hand-written SPICE subcircuits on the PDK's devices
-(sg13_lv, sg13_hv, cap_cmim, rppd, rsil). The feed coil and the output filter are
-board parts of Q 25, so they belong to the testbenches.
+(sg13_lv, sg13_hv, cap_cmim, rppd, rsil). The feed coil and the output
+filter are board parts of Q 25, so they belong to the testbenches.
 
 ## 1 Block diagram
 

@@ -71,8 +71,9 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone on
-2026-12-22 (commit 6f6ccf5), at the five locked corners (tt; ss_hot, ss,
+The figures below come from two runs of ``.ci/run`` on clean clones on
+2026-12-22 (commits 6f6ccf5 and 04af320, the same figures), at the five
+locked corners (tt; ss_hot, ss,
 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V, -40 C;
 ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The nominal and
 vswr10 rows are from the whole core, with pa_stage as its extraction

@@ -256,6 +256,6 @@ described in the datasheet, section 4.
        detector lost 16 of its 27 transistors, and trtol stays at 7 beside
        the logic bridges. The benches start from the all-zero state (uic),
        which the 0 V ramp of every source defines. CI prints the CPU time of
-       each signoff run. The case holds: 364 CPU-minutes with five corners,
-       30 to 40 for each whole-core run (pending).
+       each signoff run. The case holds: 323 CPU-minutes with five corners,
+       20 to 40 for each whole-core run (pending).
      - .ci/run, cpu_minutes lines

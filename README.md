@@ -43,9 +43,10 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-22 (commit 6f6ccf5, eight cores), whose `signoff run
-signoff/clesta.toml` simulated every bench at the five locked corners. The
+The figures below come from two runs of `.ci/run` on clean clones on
+2026-12-22 (commits 6f6ccf5 and 04af320, eight cores), whose `signoff run
+signoff/clesta.toml` simulated every bench at the five locked corners and
+gave the same figures. The
 whole-core benches hold the drawn pa_stage as its extraction (capacitance
 only, fingers merged) and every other block as a schematic with junction
 areas and estimated wire loads; the table calls this "core, stage
@@ -81,12 +82,14 @@ below the 4.4 V threshold (settled at 4.29 to 4.46 V at VSWR 10:1). That
 errs on the safe side for the switch but costs output power into a
 mismatch. signoff/pending carries the case.
 
-The run took 76 minutes of wall time and 364 CPU-minutes: 363 for
-signoff/clesta.toml, of which each whole-core run took 30 to 40 CPU-minutes,
-and 1 for signoff/clesta_stage.toml. That is twice the 180 CPU-minutes that
-a two-core machine can spend, and stands in signoff/pending. The run ended
-SIGNOFF FAIL on clesta because the two in-core reading rows were not yet
-listed as pending; they were added from its output.
+The first run ended SIGNOFF FAIL on clesta only because the two in-core
+reading rows were not yet listed as pending; they were added from its
+output. The second ended SIGNOFF OPEN on clesta (every failing row pending)
+and SIGNOFF PASS on clesta_stage, in 61 minutes of wall time and 323
+CPU-minutes: 322 for signoff/clesta.toml, where each whole-core run takes 20
+to 40 CPU-minutes, and 1 for signoff/clesta_stage.toml. That is almost twice
+the 180 CPU-minutes that a two-core machine can spend, and stands in
+signoff/pending.
 
 ## 3 Use
 

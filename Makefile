@@ -9,6 +9,7 @@ STAGE    := signoff/clesta_stage.toml
 MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+CREST    := post = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"
 
 CORNER   ?= tt
 GAMMA    ?=
@@ -85,7 +86,7 @@ loadpull: build
 	    -o build/loadpull/load.spice
 	sed -e '1s#.*#loadpull: whole core from power-on at |Gamma| $(GAMMA), $(PHASE) deg, $(CORNER)#' \
 	    -e 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
-	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\nminutes = 60\n' \
+	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\n%s\nminutes = 60\n' '$(CREST)' \
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
 
@@ -106,7 +107,7 @@ converge: build
 	    > build/converge/fine.sp
 	{ echo 'include = "$(CONFIG)"'; for run in standard fine; do \
 	    printf '[[bench]]\nname = "%s"\ndeck = "build/converge/%s.sp"\n' $$run $$run; \
-	    printf 'post = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"\nminutes = 240\n'; done; } \
+	    printf '%s\nminutes = 240\n' '$(CREST)'; done; } \
 	    > build/converge/converge.toml
 	$(SIGNOFF) sim build/converge/converge.toml standard --corner '$(CORNER)' & \
 	$(SIGNOFF) sim build/converge/converge.toml fine --corner '$(CORNER)'; status=$$?; wait $$! && exit $$status

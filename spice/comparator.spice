@@ -8,18 +8,18 @@ XRb     vdd   nb    vss        rppd         w=0.5u  l=700u  b=0    $ 2.6 uA from
 XMb     nb    nb    vss   vss  sg13_lv_nmos w=8u    l=2u    ng=2
 
 * preamplifier, static so that the strobe kick stays off inp and inn
-XMpt    pt    nb    vss   vss  sg13_lv_nmos w=16u   l=2u    ng=4   $ 5 uA tail, long so it holds at 1.2 V common mode
+* pa and pb carry no capacitors. With 100 fF each the preamplifier took 13 ns to
+* recover from vdet's reset, and vdet settles only a few ns before the strobe.
+XMpt    pt    nb    vss   vss  sg13_lv_nmos w=40u   l=2u    ng=10  $ 13 uA tail, five bias units
 XMpp1   pb    inp   pt    vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ 16 um2 for 1.4 mV pair sigma
 XMpp2   pa    inn   pt    vss  sg13_lv_nmos w=16u   l=1u    ng=8
-XRlp    vdd   pb    vss        rppd         w=1u    l=200u  b=0    $ 52 kohm, 0.15 V drop keeps the pair saturated at 1.2 V
-XRln    vdd   pa    vss        rppd         w=1u    l=200u  b=0
-XCpb    pb    vss          cap_cmim         w=8u    l=8u           $ 100 fF soaks up the latch kick on the preamplifier outputs
-XCpa    pa    vss          cap_cmim         w=8u    l=8u
+XRlp    vdd   pb    vss        rppd         w=0.5u  l=77u   b=0    $ 0.28 V drop for a gain of 5, 2 ns recovery
+XRln    vdd   pa    vss        rppd         w=0.5u  l=77u   b=0
 
 * StrongARM tail and input pair
 XMtail  tail  clk   vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ slow common-mode fall gives the latch time to split
-XMinp   dp    pa    tail  vss  sg13_lv_nmos w=8u    l=0.5u  ng=4   $ offset divided by the preamplifier gain
-XMinn   dn    pb    tail  vss  sg13_lv_nmos w=8u    l=0.5u  ng=4
+XMinp   dp    pa    tail  vss  sg13_lv_nmos w=4u    l=0.5u  ng=2   $ offset divided by the gain, small load on pa and pb
+XMinn   dn    pb    tail  vss  sg13_lv_nmos w=4u    l=0.5u  ng=2
 
 * cross-coupled latch
 XMnp    outp  outn  dp    vss  sg13_lv_nmos w=8u    l=0.26u ng=4   $ latch mismatch dominated the offset at small area
@@ -34,10 +34,12 @@ XMrdp   dp    clk   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMrdn   dn    clk   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * latch node buffers, a state-independent load
-XMbpn   set   outp  vss   vss  sg13_lv_nmos w=0.3u  l=0.5u  ng=1   $ low trip point ignores the common-mode dip
-XMbpp   set   outp  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMbnn   clr   outn  vss   vss  sg13_lv_nmos w=0.3u  l=0.5u  ng=1
-XMbnp   clr   outn  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+* outp and outn fall together to about half vdd before they split. A buffer that
+* trips above that level pulsed set and clr together and glitched out at ff, 105 C.
+XMbpn   set   outp  vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ low trip point ignores the common-mode dip
+XMbpp   set   outp  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.5u  ng=1
+XMbnn   clr   outn  vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMbnp   clr   outn  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.5u  ng=1
 
 * NOR SR latch, set when outp falls
 XMsn1   qb    set   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1

@@ -11,8 +11,8 @@
 .param period = 100n
 .param vdiff  = 2m
 .param cm_lo  = 0.6
-.param cm_hi  = 1.2
-.param cm_kick = 0.9
+.param cm_hi  = 0.8
+.param cm_kick = 0.7
 .csparam vhalf = {vdd/2}
 
 *------------------------------------------------------------------

@@ -12,7 +12,7 @@
 .param span   = 24m
 .param cycles = 80
 .param cm_lo  = 0.6
-.param cm_hi  = 1.2
+.param cm_hi  = 0.8
 .param t_ramp = {cycles*period}
 .csparam vhalf = {vdd/2}
 .csparam step  = {span/cycles}

@@ -98,11 +98,12 @@ converge: build
 	@case "$(BENCH)" in vswr10|nominal) ;; *) echo "converge: BENCH is vswr10 or nominal" >&2; exit 2 ;; esac
 	rm -rf build/converge && mkdir -p build/converge
 	cp loads/$(BENCH).spice build/converge/load.spice
-	stop=$$(awk '/^tran 20p/{print $$3}' benches/$(BENCH).sp); until="$(UNTIL)"; until=$${until:-$$stop}; \
+	set -- $$(awk '/^tran /{print $$2, $$3, $$5}' benches/$(BENCH).sp); step=$$1; stop=$$2; maxstep=$$3; \
+	until="$(UNTIL)"; until=$${until:-$$stop}; \
 	options=$$(sed -n 's/^\.option //p' benches/$(BENCH).sp); \
-	sed -e "s#STOP#$$until#" -e "s#STEP#20p#g" -e "s#OPTIONS#$$options#" benches/converge.sp \
-	    > build/converge/standard.sp; \
-	sed -e "s#STOP#$$until#" -e "s#STEP#5p#g" \
+	sed -e "s#STOP#$$until#" -e "s#MAXSTEP#$$maxstep#" -e "s#STEP#$$step#" -e "s#OPTIONS#$$options#" \
+	    benches/converge.sp > build/converge/standard.sp; \
+	sed -e "s#STOP#$$until#" -e "s#MAXSTEP#5p#" -e "s#STEP#5p#" \
 	    -e "s#OPTIONS#method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13#" benches/converge.sp \
 	    > build/converge/fine.sp
 	{ echo 'include = "$(CONFIG)"'; for run in standard fine; do \

@@ -6,7 +6,11 @@ nominal: whole core from power-on into the 50 ohm nominal load
 * the class-E crest and read it up to 58 mV low in a stage run, and reltol
 * 1e-3 read the first crest at ff_cold 5.8 mV below a 5 ps run. ngspice
 * tightens trtol to 1 for the logic bridges, which cost a third more time
-* points for 3 mV of crest, so xtrtol keeps the usual 7.
+* points for 3 mV of crest, so xtrtol keeps the usual 7. The maximum step
+* stays at 20 ps although the crests are interpolated. Under RF the
+* truncation error sets the step for two thirds of the time anyway, and a
+* 100 ps limit moved the sampled maxima (step peak, bank gate-drain) by up
+* to 11 mV.
 .option method=trap reltol=1e-4 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
@@ -29,6 +33,9 @@ save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpo
 + v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
 .include $ROOT/build/hv/hv_save.ctl
 save v(xcore.xmonitor.vdet) v(xcore.xmonitor.vth_lo)
+* The code settles by 2.05 us, but the run keeps its 2.4 us because the
+* level shifters' stress still rises after that (one drain-source 42 mV
+* higher at 2.4 us than at 2.2 us, tt).
 tran 20p 2.4u 0 20p uic
 
 * settled power over 183 RF periods

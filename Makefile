@@ -147,7 +147,7 @@ first-crest: build
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_high ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
 CROSSING_BENCHES := detector power_loss power_shift power_vcasc compare_offset compare_delay \
-                    compare_phase monitor_stress
+                    compare_phase compare_recovery monitor_stress
 crossings: build
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

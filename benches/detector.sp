@@ -14,6 +14,10 @@ detector reading against the switch-node peak
 .param frf     = 915e6
 .param pk0 = 2.50  pk1 = 4.20  pk2 = 4.42  pk3 = 4.68
 .param pk4 = 5.00  pk5 = 4.90  pk6 = 4.55  pk7 = 3.50
+* Every second strobe falls on a crest and the others between crests, because in the
+* core the strobe can fall at any phase of the carrier.
+.param clk_delay = 0.32n
+.csparam clk_delay = 0.32n
 
 *------------------------------------------------------------------
 * sources
@@ -30,7 +34,7 @@ Vaux    vaux_src 0    {vaux}
 Vaxdet  vaux_src vaux_det 0
 Vaxthr  vaux_src vaux_thr 0
 
-Vclk    clk_src  0    pulse(0 {vdd} 0 1n 1n 49n 100n)
+Vclk    clk_src  0    pulse(0 {vdd} {clk_delay} 1n 1n 49n 100n)
 Rclk    clk_src  clk  50
 Vddpg   vdd_src  vdd_pg   0
 Vrpg    vref     vref_pg  0
@@ -97,8 +101,8 @@ foreach sel 0 1
 * reading and decisions at the end of each step
   let k = 0
   while k < 8
-    let t1 = 60n + k * 100n
-    let t2 = 99.95n + k * 100n
+    let t1 = 60n + clk_delay + k * 100n
+    let t2 = 99.95n + clk_delay + k * 100n
     let pk = -1
     let vd = -1
     let vl = -1
@@ -172,7 +176,8 @@ foreach sel 0 1
   echo "wrong_decisions_{$shape} = $&shape_wrong"
   echo "threshold_hi_{$shape}_v = $&thr_hi"
   echo "threshold_lo_{$shape}_v = $&thr_lo"
-  meas tran vdet_2p5 find v(vdet) at=99.95n
+  let t_2p5 = 99.95n + clk_delay
+  meas tran vdet_2p5 find v(vdet) at=$&t_2p5
   echo "vdet_2p5_{$shape}_v = $&vdet_2p5"
   if shape_worst > worst
     let worst = shape_worst

@@ -23,25 +23,34 @@ XClim   vlim  vss   cap_cmim  w=36u    l=36u                          $ 2 pF sup
 * bias reference
 XRref   vref  nb    vss  rppd  w=0.5u  l=283u  b=0                    $ 3.8 uA from vref
 XMnd    nb    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1
-XMnb    vdet  nb    vss  vss  sg13_lv_nmos w=2u    l=4u    ng=1      $ 1.9 uA bleed
+XMnb    hold  nb    vss  vss  sg13_lv_nmos w=3u    l=4u    ng=1      $ 2.9 uA bleed, 7 ns settling with 0.4 pF
 XMns    ns    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1      $ 3.8 uA into the lift mirror
 XMcas   pb    vdd   ns   vss  sg13_hv_nmos w=1u    l=0.45u ng=1      $ holds ns low, mirror off without vdd
 
 * lift current mirror
 XMpd    pb    pb    vlim vlim sg13_hv_pmos w=4u    l=1u    ng=1
-XMpo    lift  pb    vlim vlim sg13_hv_pmos w=32u   l=1u    ng=4      $ 30 uA, 8 replica units, recharges lift within 10 ns of reset
+XMpo    lift  pb    vlim vlim sg13_hv_pmos w=32u   l=1u    ng=4      $ 30 uA, 8 replica units
 
 * level shift
 * The lift node is a second 1:4 capacitive divider from sw, so it moves with the tap and the
 * shift device carries about its bias current through the whole period, crest included.
 * Cg is trimmed for the gate and drain loads on lift; more Cg makes the crest read low.
 XMls    vss   tap   lift lift sg13_hv_pmos w=48u   l=0.75u ng=4      $ 8 replica units, 36 um2 for 0.75 mV
-XCff    lift  sw    cap_cmim  w=5.75u  l=5.75u                        $ 50 fF, as Ctop
-XCg     lift  vss   cap_cmim  w=8.8u   l=8.8u                         $ 116 fF, 4 Cff less the gate and drain loads
-XMlr    lift  reset vss  vss  sg13_hv_nmos w=4u    l=0.45u ng=1      $ sinks the lift current in reset
+XCff    lift  sw    cap_cmim  w=10u    l=10u                          $ 150 fF, so the MOS loads are a small part of the lift
+XCg     lift  vss   cap_cmim  w=19.4u  l=19.4u                        $ 570 fF, 4 Cff less the gate and drain loads
 
 * follower and hold
-XMf     vlim  lift  vdet vss  sg13_hv_nmos w=24u   l=1.5u  ng=3      $ 36 um2 for 1.2 mV, crest current many times the bleed
-XCh     vdet  vss   cap_cmim  w=16u    l=16u                          $ 0.4 pF, 5 mV ripple at the bleed, 7 ns to settle
-XMrs    vdet  reset vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1      $ empties 0.4 pF within the reset
+XMf     vlim  lift  hold vss  sg13_hv_nmos w=12u   l=1.5u  ng=2      $ 18 um2 for 1.7 mV, small gate load on the lift
+XCh     hold  vss   cap_cmim  w=11.3u  l=11.3u                        $ 0.2 pF, with the filter 0.4 pF to settle
+* In reset the hold is bled harder, not emptied, and the lift is left alone. The hold tracks
+* the crest about 0.1 V under its settled level, so after release it only has that to climb.
+XMrs    hold  reset rsn  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMrb    rsn   nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1      $ 3.8 uA more in reset, forgets 0.2 V within 20 ns
+
+* ripple filter
+* The follower's gate capacitance couples the lift swing into the hold node, 50 to 80 mV
+* each RF period, and the strobe falls at any phase of the carrier. The filter passes the
+* hold's mean to the comparators.
+XRf     hold  vdet  vss  rppd  w=0.5u  l=38u   b=0                    $ 20 kohm
+XCf     vdet  vss   cap_cmim  w=11.3u  l=11.3u                        $ 0.2 pF, 4 ns, 23x down at 915 MHz
 .ends

@@ -4,11 +4,12 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-* The taps sit 0.034 vref above 0.94 and 0.88, which removes the detector's offset at tt
-* (crest against DC follower drop and lift overshoot). Trim them here, not in the replicas.
-XRlt    vref  thi   vss  rppd  w=1u    l=6.347u  b=0                 $ 1.28 of 50 parts, 66 kohm for 15 uA
-XRlm    thi   tlo   vss  rppd  w=1u    l=15.245u b=0                 $ 3 of 50 parts, the 0.3 V between thresholds
-XRlb    tlo   vss   vss  rppd  w=1u    l=236.23u b=0                 $ 45.72 of 50 parts, lengths include the heads
+* The taps sit at 0.765 and 0.819 vref, where the replicas meet the detector's output,
+* which lies below the crest by the filtered hold's mean and the follower's drop at crest
+* current. Trim them here, not in the replicas.
+XRlt    vref  thi   vss  rppd  w=1u    l=46.540u b=0                 $ 9.05 of 50 parts, 66 kohm for 15 uA
+XRlm    thi   tlo   vss  rppd  w=1u    l=13.692u b=0                 $ 2.70 of 50 parts, the 0.3 V between thresholds
+XRlb    tlo   vss   vss  rppd  w=1u    l=197.59u b=0                 $ 38.25 of 50 parts, lengths include the heads
 
 * limited rail
 XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ one drop keeps vlim under 3.0 V on the bleed alone

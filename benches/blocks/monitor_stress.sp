@@ -123,25 +123,9 @@ echo "det_shift_vgd_v = $&det_shift_vgd"
 echo "det_shift_vgs_v = $&det_shift_vgs"
 echo "det_shift_vds_v = $&det_shift_vds"
 
-let vgd = abs(v(xmon.det_reset) - v(xmon.xdetector.lift))
-let vgs = abs(v(xmon.det_reset) - 0)
-let vds = abs(v(xmon.xdetector.lift) - 0)
-meas tran det_lift_reset_vgd max vgd
-meas tran det_lift_reset_vgs max vgs
-meas tran det_lift_reset_vds max vds
-if det_lift_reset_vgd > worst_vg
-  let worst_vg = det_lift_reset_vgd
-end
-if det_lift_reset_vgs > worst_vg
-  let worst_vg = det_lift_reset_vgs
-end
-echo "det_lift_reset_vgd_v = $&det_lift_reset_vgd"
-echo "det_lift_reset_vgs_v = $&det_lift_reset_vgs"
-echo "det_lift_reset_vds_v = $&det_lift_reset_vds"
-
 let vgd = abs(v(xmon.xdetector.lift) - v(xmon.xdetector.vlim))
-let vgs = abs(v(xmon.xdetector.lift) - v(xmon.vdet))
-let vds = abs(v(xmon.xdetector.vlim) - v(xmon.vdet))
+let vgs = abs(v(xmon.xdetector.lift) - v(xmon.xdetector.hold))
+let vds = abs(v(xmon.xdetector.vlim) - v(xmon.xdetector.hold))
 meas tran det_follower_vgd max vgd
 meas tran det_follower_vgs max vgs
 meas tran det_follower_vds max vds

@@ -70,6 +70,16 @@ temperature, which put 3.36 V on the cascode's gate-drain at a 5 V peak and
 starved the hot corners of drive. The lower leg is now rsil, whose positive
 temperature coefficient cancels the diodes.
 
+**Cascode bias against vaux and phase.** vcasc moved 0.27 V per volt of
+vaux, so at ff, 105 C and 1.14 V (a crossing outside the corners) it fell
+to 1.65 V. A gate-source multiplier cut that to 0.17 V/V and held 1.71 V
+at every crossing, but it raised mid at 120 deg from 1.39 to 1.48 V at tt
+and from 1.43 to 1.48 V at ff_hot. At ff_cold and 120 deg the switch turns
+off 90 mA, sw rises at 30 V/ns and mid reaches 1.53 V, and mid follows
+vcasc at 1.34 V/V, so no bias that keeps the cascode's gate-drain within
+3.3 V at a 5.0 V crest holds mid under 1.5 V there. The divider bias was
+kept, and both cases are listed in signoff/pending.
+
 **Limited rail of 3.00 V in reset at ff_hot.** A 24 um limiter let the rail
 rise when the latch draws less current in reset. A 12 um limiter holds it
 at 2.95 V, and power_shift checks the reset state.
@@ -125,20 +135,35 @@ reading by 32 to 49 mV. Fewer units and a trimmed bottom capacitor fixed it.
 C nVt / I, so the hold capacitor became 0.75 pF with about 4 uA of bleed.
 
 **Reading high in the core.** The whole-core benches read 0.3 to 0.6 V
-above the true peak at every corner, where the detector bench reads within
-0.113 V. Reset pulls the lift node from 1.40 V to 0.44 V and its release
-lifts it back by about 1 V, and the shift PMOS's gate couples both steps
-into the tap (-65 mV, then +66 mV against sw/5 in a tt run). The tap's
-divider settles with about 8 ns, so the first crests of each acquisition
-window are read about 50 mV high at the tap, and the peak hold keeps them.
-Not fixed yet (listed in signoff/pending).
+above the true peak at every corner, where the detector bench read within
+0.113 V. A first look blamed the lift's reset kick (-65 mV, then +66 mV at
+the tap), but a tt run with the monitor nodes saved showed the reading
+alternating by 0.2 V from one control cycle to the next. A control cycle
+holds 91.5 RF periods, so the strobe fell alternately near a crest and
+between crests. The follower's gate capacitance coupled about 30 mV of the
+lift swing into the hold every period, and the detector bench strobed only
+between crests. The hold also never settled within the window after being
+emptied, and the lift's capacitive divider carried about 84 fF of MOS load,
+so its ratio moved by 3.5 % over the corners. The hold now feeds vdet
+through a 4 ns filter, is bled harder in reset instead of emptied (the lift
+is left alone), the lift divider is 150 fF to 570 fF, the follower is
+half as wide, and the thresholds and the reading gain are re-centred. The
+detector bench strobes on and between crests and reads within 0.115 V at
+every corner. In the core the reading is still 0.25 V high at a settled
+3.26 V crest and up to 0.6 V high during the start-up ramp at 2.6 V,
+because the core's crest at the nominal load is broader than the bench's
+broad crest. Not fixed (listed in signoff/pending).
+
+**Replica current raised with the follower's density.** Raising the replica
+followers' current 2.25 times to match the narrower detector follower
+moved the thresholds by 77 mV where 27 mV was expected, and turned the
+temperature trend over, so the bench read up to 0.28 V high. The replicas
+keep 7.6 uA and the ladder taps take up the difference.
 
 **Wrong hi decision near 4.9 V.** The second cut made one wrong hi decision
 at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only about 8 mV
 above vth_hi, because the replica followers had about 10 mV of sigma each.
-The replicas now have 2.1 and 2.6 mV. One of ten samples at ss_cold still
-latched "below" on the lo comparator with vdet 14 mV above vth_lo, at the
-new common mode of 0.6 to 0.75 V (listed in signoff/pending).
+The replicas now have 2.1 and 2.6 mV.
 
 3 Comparator and phase generator
 --------------------------------
@@ -149,13 +174,27 @@ a NOR SR latch fixed it.
 
 **Kickback of 40 fC.** The large StrongARM input pair kicked the inputs. A
 static preamplifier with 100 fF on its outputs brought it to about 1.3 fC.
+Without those capacitors (see Preamplifier lag) it is 2.0 fC at the strobe.
 
 **Offset sigma of 5 to 6 mV.** The latch mismatch was only weakly divided by
 the preamplifier. Larger latch devices and a tail that holds at 1.2 V common
 mode brought it under 2.6 mV at every corner.
 
 **Output glitches.** Slow latch devices (L = 0.5 um) let both latch nodes
-dip near 0.4 V. L = 0.26 um and low-trip buffers fixed it.
+dip near 0.4 V. L = 0.26 um fixed most of it, but the buffers on the latch
+nodes were still sized with a weak NMOS and a strong PMOS, so they tripped
+above the level where both nodes dip together before splitting. At ff,
+105 C and 1.14 V the output pulsed high for 0.1 ns near balance, which
+compare_offset read as a -6.9 mV offset. The bench also tested the hi
+comparator at 1.2 V common mode, above that supply. The buffers now trip at
+0.39 to 0.52 V and the benches test at 0.6 and 0.8 V.
+
+**Preamplifier lag.** One of ten mismatch samples at ss_cold latched the lo
+comparator "below" with vdet 14 mV above vth_lo. The preamplifier had a
+7 ns time constant (52 kohm and 100 fF) and sat 0.26 V on the "below" side
+after reset, and vdet crossed vth_lo only 6 to 8 ns before the strobe. The
+output capacitors are gone and the loads are lower with more current, so it
+recovers in about 2 ns (compare_recovery).
 
 **det_reset delay spread of 2.0x.** The second starved stage switched at
 vdd minus the PMOS threshold, and the rppd and MIM corners moved together.

@@ -23,12 +23,16 @@ cascode, with 1.45 pF of MIM at their middle node) and the bank (four
 binary bits of 200 fF cap_cmim units, each with a drain shunt of 0.6 of the
 unit and an sg13_hv switch) form the drawn cell pa_stage, 260 um by 109 um.
 The detector taps sw through a 1:4 capacitive divider, lifts the tap through
-a PMOS shift whose own node is a second 1:4 divider from sw, and holds the
-crest on an sg13_hv follower. Both thresholds come from an rppd ladder on
-vref through replica paths of the same shift and follower, scaled to the
-detector's crest current density. The ladder taps sit at 0.914 and 0.974 of
-vref, which places the thresholds at 4.4 V and 4.7 V at sw after the
-follower's crest-to-DC difference.
+a PMOS shift whose own node is a second 1:4 divider from sw (150 fF to
+570 fF, so that the MOS loads on it are a small part), and holds the crest
+on an sg13_hv follower. The hold is bled at 2.9 uA and feeds vdet through a
+4 ns RC filter, because the follower couples 50 to 80 mV of the lift swing
+into the hold every RF period and the strobe falls at any phase of the
+carrier. In reset the hold is bled harder instead of emptied, so it tracks
+just under its settled level. Both thresholds come from an rppd ladder on
+vref through replica paths of the same shift and follower. The ladder taps
+sit at 0.765 and 0.819 of vref, which places the thresholds at 4.4 V and
+4.7 V at sw after the detector's filtered crest-to-DC difference.
 
 2 Pins
 ------
@@ -205,20 +209,25 @@ vcasc (V)                        1.91          1.65          1.85          1.70
 Worst monitor hv gate (V)        2.72          2.53          2.45          2.91          3.3 max
 ================================ ============= ============= ============= ============= ==========
 
-Two cases stand in signoff/pending. The hi comparator's offset reads
--6.9 mV at ff, 105 C and 1.14 V, against under 0.1 mV elsewhere. vcasc
-there is 1.65 V, so a 5.0 V crest would put 3.35 V on the cascode's
-gate-drain, although the loop holds the crest well below that.
+The table is from the detector and comparator before their last change
+and was not rerun as a whole. The hi comparator's -6.93 mV at ff, 105 C
+and 1.14 V was an output glitch at a 1.2 V test common mode. After the
+change, compare_offset reads -0.035 to -0.038 mV at all five corners and
+four crossings (signoff sim at 0.6 and 0.8 V common mode, outside CI). One
+case stands in signoff/pending. vcasc at ff, 105 C and 1.14 V is 1.65 V, so
+a 5.0 V crest would put 3.35 V on the cascode's gate-drain, although the
+loop holds the crest well below that.
 
 The whole-core benches run trapezoidal integration at reltol 1e-4 and a
 20 ps step, and interpolate each crest (tools/crest.py). The vswr10 bench
-was run once more at tt and ff_cold from power-on to 3.3 us at a 5 ps step
+was run once more at tt and ff_cold from power-on to 3.3 us at a 5 ps step,
+with the detector and comparator before their last change (commit 04af320)
 with ngspice's own trtol (the fine half of ``make converge``, 855,000 and
 873,000 time points, 65 and 67 CPU-minutes). The table below holds its
-crests against the run of section 4.
+crests against the CI run of that commit.
 
 =================================== ============ ============ ==========
-Figure                              Section 4    5 ps run     Difference
+Figure                              CI 04af320   5 ps run     Difference
 =================================== ============ ============ ==========
 vswr10 peak at tt (V, at 1557 ns)   4.4509       4.4533       -2.5 mV
 vswr10 peak at ff_cold (V, 501 ns)  4.7867       4.7900       -3.3 mV

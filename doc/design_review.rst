@@ -181,15 +181,19 @@ described in the datasheet, section 4.
        4.84 V: the lift node of the PMOS level shift lagged the 30 V/ns
        crest, so the loop stepped down at a true 4.76 V.
      - serious
-     - The lift node is its own 1:4 capacitive divider from sw (50 fF from
-       sw, 116 fF to vss less its MOS loads), so the shift PMOS carries only
+     - The lift node is its own 1:4 capacitive divider from sw (150 fF from
+       sw, 570 fF to vss less its MOS loads), so the shift PMOS carries only
        its bias at the crest and the reading no longer depends on the crest's
-       slope. The detector bench drives the broad crest of the nominal load
-       and the sharp crest of VSWR 10:1, both cut from power-stage runs.
-     - detector bench, error_broad_v and error_sharp_v at every corner
-       (0.113 V worst); core_reading_nominal and core_reading_vswr10, every
-       control cycle in the whole core, where the case still holds in
-       another form: the reading is 0.3 to 0.6 V high (pending)
+       slope. The hold feeds vdet through a 4 ns filter, so the reading no
+       longer depends on the strobe's phase against the carrier, and reset
+       bleeds the hold instead of emptying it. The detector bench drives the
+       broad crest of the nominal load and the sharp crest of VSWR 10:1, both
+       cut from power-stage runs, and strobes on and between crests.
+     - detector bench, error_broad_v and error_sharp_v at every corner;
+       core_reading_nominal and core_reading_vswr10, every control cycle in
+       the whole core, where the case still holds in another form: the
+       core's crest at the nominal load is broader than the bench's, and
+       the reading is still high (pending)
    * - C2
      - The first crest at ff_cold, code 15, phase 10 deg, reached 5.30 V.
      - serious

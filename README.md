@@ -66,7 +66,7 @@ figures come from the RTL and its routed netlist.
 | Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.113 V | ff_cold | schematic, detector bench | met |
 | Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.085 V | tt | schematic, detector bench | met |
 | Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
-| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.58 V nominal, 0.47 V VSWR 10:1 | ss_hot, ff_hot | core, stage extracted | missed, pending |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.60 V nominal, 0.40 V VSWR 10:1 | ss_hot, ff_hot | core, stage extracted | missed, pending |
 | Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
 | Monitor and logic current | 300 uA max | 139.5 uA | tt | schematic, current bench | met |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
@@ -76,20 +76,17 @@ figures come from the RTL and its routed netlist.
 | DRC, LVS of pa_stage | 0 errors, match | 0, 38 devices and 8 ports match | | Magic layout, kit's KLayout deck, netgen | met |
 | Loop sweep, model agreement | | not measured | | model bench not built | pending |
 
-In the core the reading is 0.3 to 0.6 V high, although the detector bench
-meets its row on both crest shapes, so the loop holds its peak about 0.3 V
-below the 4.4 V threshold (settled at 4.29 to 4.46 V at VSWR 10:1). That
-errs on the safe side for the switch but costs output power into a
-mismatch. signoff/pending carries the case.
-
-The first run ended SIGNOFF FAIL on clesta only because the two in-core
-reading rows were not yet listed as pending; they were added from its
-output. The second ended SIGNOFF OPEN on clesta (every failing row pending)
-and SIGNOFF PASS on clesta_stage, in 61 minutes of wall time and 323
-CPU-minutes: 322 for signoff/clesta.toml, where each whole-core run takes 20
-to 40 CPU-minutes, and 1 for signoff/clesta_stage.toml. That is almost twice
-the 180 CPU-minutes that a two-core machine can spend, and stands in
-signoff/pending.
+A third full .ci/run on a clean clone with an empty HOME (commit d0713fd,
+with the filtered detector hold and the faster comparator) ended SIGNOFF
+OPEN on clesta, with only the model rows and the two in-core reading rows
+unmet and pending, and SIGNOFF PASS on clesta_stage, in 236 CPU-minutes
+(235.2 and 0.7). The other figures in the table above are from the second
+run (commit 04af320) and were not copied from the third, whose report shows
+them met. In the core the reading is still 0.27 to 0.60 V high (the core's
+crest at the nominal load is broader than the detector bench's), so the
+loop holds its peak below the 4.4 V threshold, on the safe side for the
+switch. signoff/pending carries the case and the CPU budget, which is still
+over the 180 CPU-minutes that a two-core machine can spend.
 
 ## 3 Use
 

@@ -75,8 +75,9 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from two runs of ``.ci/run`` on clean clones on
-2026-12-22 (commits 6f6ccf5 and 04af320, the same figures), at the five
+The figures below come from the third run of ``.ci/run`` on a clean clone
+on 2026-12-22 (commit d0713fd, with the filtered detector hold and the
+faster comparator), at the five
 locked corners (tt; ss_hot, ss,
 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V, -40 C;
 ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The nominal and
@@ -91,33 +92,33 @@ or for the stress rows the device rating or the plan's budget.
 ======================================== ========= ========= ========= ========= ========= ========
 Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
 ======================================== ========= ========= ========= ========= ========= ========
-Output power, 50 ohm (dBm)               12.67     11.54     12.33     13.54     12.83     11 min
-Drain efficiency, 50 ohm (%)             52.6      48.1      54.2      55.8      50.0      45 min
+Output power, 50 ohm (dBm)               12.61     11.49     12.26     13.50     12.80     11 min
+Drain efficiency, 50 ohm (%)             52.8      48.3      54.3      56.0      50.2      45 min
 Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
-Peak from power-on, 50 ohm (V)           4.00      3.50      3.76      4.49      4.21      5.0 max
-Peak from power-on, VSWR 10:1 (V)        4.45      4.31      4.47      4.79      4.49      5.0 max
+Peak from power-on, 50 ohm (V)           3.97      3.47      3.74      4.46      4.18      5.0 max
+Peak from power-on, VSWR 10:1 (V)        4.39      4.24      4.39      4.75      4.46      5.0 max
 Settling, VSWR 10:1 (us)                 1.55      2.05      1.95      1.55      1.65      3.0 max
 Final code, VSWR 10:1                    5         0         1         5         4
-Settled peak, VSWR 10:1 (V)              4.41      4.29      4.46      4.35      4.35
-sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.31      1.35      1.35      1.36      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)        2.61      2.43      2.58      3.03      2.71      3.3
-Worst sg13_hv gate voltage (V)           2.77      2.69      2.58      3.03      3.08      3.3
-Off bank switch drain-gate (V)           2.38      2.33      2.47      2.37      2.38      3.0
-Bank gate high level (V)                 2.68      2.57      2.40      2.82      2.98      3.0 max
+Settled peak, VSWR 10:1 (V)              4.34      4.22      4.37      4.27      4.26
+sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.30      1.34      1.35      1.34      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.54      2.36      2.50      3.00      2.69      3.3
+Worst sg13_hv gate voltage (V)           2.77      2.69      2.50      3.00      3.08      3.3
+Off bank switch drain-gate (V)           2.35      2.29      2.39      2.32      2.34      3.0
+Bank gate high level (V)                 2.67      2.55      2.39      2.82      2.98      3.0 max
 vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
-Detector error, bench, broad crest (V)   0.035     0.103     0.044     0.113     0.066     0.15 max
-Detector error, bench, sharp crest (V)   0.026     0.101     0.038     0.112     0.060     0.15 max
-Reading error in the core, 50 ohm (V)    0.45      0.58      0.38      0.33      0.53      0.15 max
-Reading error in the core, VSWR 10:1 (V) 0.36      0.46      0.33      0.30      0.47      0.15 max
-Hi / lo threshold at sw (V)              4.73/4.44 4.71/4.41 4.73/4.43 4.82/4.52 4.77/4.46
+Detector error, bench, broad crest (V)   0.031     0.095     0.080     0.044     0.115     0.15 max
+Detector error, bench, sharp crest (V)   0.036     0.091     0.077     0.045     0.113     0.15 max
+Reading error in the core, 50 ohm (V)    0.47      0.60      0.47      0.37      0.48      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.27      0.38      0.34      0.34      0.40      0.15 max
+Hi / lo threshold at sw (V)              4.74/4.43 4.76/4.45 4.66/4.36 4.75/4.44 4.82/4.51
 ======================================== ========= ========= ========= ========= ========= ========
 
-Over ten fixed-seed mismatch samples at tt the detector's error is 0.085 V
-at mean plus three sigma, and no decision is wrong. The monitor and logic
-draw 139.5 uA at tt (current bench): the detector 55.9 uA, the replicas
-35.2 uA, the ladder 15.0 uA and the logic 3.4 uA. The highest crest at
-VSWR 10:1 is the first one after rf_in starts at ff_cold and ff_hot, and a
-crest of the loop's last steps elsewhere.
+The settled peak is the true peak of the last control cycle. Over ten
+fixed-seed mismatch samples at tt the detector's error is 0.106 V at mean
+plus three sigma, and no decision is wrong. The monitor and logic draw
+154.8 uA at tt (current bench), of which the logic draws 3.4 uA. The
+highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
+and ff_hot, and a crest of the loop's last steps elsewhere.
 
 The loss budget of the power block (driver, bias, extracted stage and
 shifters) into 50 ohm at ss_hot, code 0, is given below. It comes from one
@@ -153,7 +154,7 @@ loads/vswr10.spice sits at the highest point of that corner's curve.
 The vswr10 bench at tt of the run in section 4 is shown below cycle by
 cycle. The bank starts full, steps down while the reading is below 4.4 V and
 holds at code 5. Because the reading in the core is high, the loop holds
-the true peak near 4.40 V rather than between 4.4 and 4.7 V.
+the true peak near 4.34 V rather than between 4.4 and 4.7 V.
 
 .. image:: plots/vswr10_tt_cycles.png
 
@@ -240,7 +241,7 @@ sg13_lv drain peak at ff_cold (V)   1.3507       1.3500       +0.7 mV
 
 A stopped clk freezes the code, because the specification asks for no
 clock monitor. Detector errors are untrimmed. In the whole core the reading
-is 0.3 to 0.6 V high, so the loop protects the switch with margin but
+is 0.27 to 0.60 V high, so the loop protects the switch with margin but
 settles below its threshold into a mismatch. At ff_cold and |Gamma| 0.818
 at 120 deg the sg13_lv drain reaches 1.49 to 1.53 V at codes 8 to 12 (a
 block bench outside CI), a phase that the vswr10 bench does not run. The

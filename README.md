@@ -55,20 +55,20 @@ figures come from the RTL and its routed netlist.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power, nominal load | 11 dBm min | 11.54 dBm (13.54 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
-| Drain efficiency, nominal load | 45 % min | 48.1 % (55.8 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Output power, nominal load | 11 dBm min | 11.49 dBm (13.50 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency, nominal load | 45 % min | 48.3 % (56.0 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
 | Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
-| Peak from power-on, nominal load | 5.0 V max | 4.49 V | ff_cold | core, stage extracted, nominal bench | met |
-| Peak from power-on, VSWR 10:1 | 5.0 V max | 4.79 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.45 V | tt | core, stage extracted, vswr10 bench | met |
+| Peak from power-on, nominal load | 5.0 V max | 4.46 V | ff_cold | core, stage extracted, nominal bench | met |
+| Peak from power-on, VSWR 10:1 | 5.0 V max | 4.75 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.39 V | tt | core, stage extracted, vswr10 bench | met |
 | Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot | core, stage extracted, vswr10 bench | met |
 | sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.40 V | tt | core, stage extracted, vswr10 bench | met |
-| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.113 V | ff_cold | schematic, detector bench | met |
-| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.085 V | tt | schematic, detector bench | met |
+| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.115 V | ff_hot | schematic, detector bench | met |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.106 V | tt | schematic, detector bench | met |
 | Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
 | Reading error in the core, every cycle (project rows) | 0.15 V max | 0.60 V nominal, 0.40 V VSWR 10:1 | ss_hot, ff_hot | core, stage extracted | missed, pending |
 | Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
-| Monitor and logic current | 300 uA max | 139.5 uA | tt | schematic, current bench | met |
+| Monitor and logic current | 300 uA max | 154.8 uA | tt | schematic, current bench | met |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
 | Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
@@ -76,17 +76,18 @@ figures come from the RTL and its routed netlist.
 | DRC, LVS of pa_stage | 0 errors, match | 0, 38 devices and 8 ports match | | Magic layout, kit's KLayout deck, netgen | met |
 | Loop sweep, model agreement | | not measured | | model bench not built | pending |
 
-A third full .ci/run on a clean clone with an empty HOME (commit d0713fd,
-with the filtered detector hold and the faster comparator) ended SIGNOFF
-OPEN on clesta, with only the model rows and the two in-core reading rows
-unmet and pending, and SIGNOFF PASS on clesta_stage, in 236 CPU-minutes
-(235.2 and 0.7). The other figures in the table above are from the second
-run (commit 04af320) and were not copied from the third, whose report shows
-them met. In the core the reading is still 0.27 to 0.60 V high (the core's
-crest at the nominal load is broader than the detector bench's), so the
-loop holds its peak below the 4.4 V threshold, on the safe side for the
-switch. signoff/pending carries the case and the CPU budget, which is still
-over the 180 CPU-minutes that a two-core machine can spend.
+The table is from the third full .ci/run on a clean clone with an empty
+HOME (commit d0713fd, with the filtered detector hold and the faster
+comparator). Its logic, DRC and LVS figures equal those of the second run
+(commit 04af320), whose LVS report gave the device and port counts. The
+third run ended SIGNOFF OPEN on clesta, with only the model rows and the
+two in-core reading rows unmet and pending, and SIGNOFF PASS on
+clesta_stage, in 236 CPU-minutes (235.2 and 0.7). In the core the reading
+is 0.27 to 0.60 V high (the core's crest at the nominal load is broader
+than the detector bench's), so the loop holds its peak below the 4.4 V
+threshold, on the safe side for the switch. signoff/pending carries the
+case and the CPU budget, which is still over the 180 CPU-minutes that a
+two-core machine can spend.
 
 ## 3 Use
 

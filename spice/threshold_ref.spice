@@ -34,7 +34,7 @@ XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detec
 XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=6u    l=0.75u ng=1
 
 * replica followers
-XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ detector crest current density, 7.5 um2 for 2.6 mV
+XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ 7.5 um2 for 2.6 mV; the taps take up the density offset
 XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=4.97u l=1.5u  ng=1
 XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                        $ 0.375 pF, one comparator input
 XClf    vth_lo vss  cap_cmim  w=15.8u  l=15.8u

@@ -17,7 +17,7 @@ detector reading against the switch-node peak
 * Every second strobe falls on a crest and the others between crests, because in the
 * core the strobe can fall at any phase of the carrier.
 .param clk_delay = 0.32n
-.csparam clk_delay = 0.32n
+.csparam clk_delay = {clk_delay}
 
 *------------------------------------------------------------------
 * sources

@@ -156,8 +156,16 @@ crossings: build
 	    --out build/signoff/crossing_$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
 	    echo "$$0 $$1 exit $$?"; grep "^row\|Error\|error" build/crossings/$$0_$$1.log | head -5'
 
-model-sweep:
-	@echo "model-sweep: the model bench is not built yet (listed in signoff/pending)" >&2; exit 1
+# model bench at one corner, then its load-pull contours on Smith charts
+MODEL_CONFIG ?= $(CONFIG)
+MODEL_DIR     = build/signoff/model_sweep_$(CORNER)/spec/model/$(CORNER)
+
+model-sweep: build
+	@test -n "$(filter $(CORNER),$(CORNERS))" -a "$(words $(CORNER))" = 1 || \
+	    { echo "model-sweep: unknown corner '$(CORNER)', give one of: $(CORNERS)" >&2; exit 2; }
+	rm -f build/model_sweep/$(CORNER).png
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner '$(CORNER)' --samples 0 --out build/signoff/model_sweep_$(CORNER)
+	$(PYTHON) tools/plot_model_sweep.py $(MODEL_DIR)/model_sweep.npz build/model_sweep/$(CORNER).png
 
 # extracted pa_stage with its parallel fingers merged, which every bench
 # that holds the stage simulates

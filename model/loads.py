@@ -7,11 +7,12 @@ Gamma is referred to 50 ohm at the antenna side of the output filter,
 so the Q 25 loss of L0 always lies between that plane and sw.
 
     python3 -m model.loads point --gamma 0.82 --phase 135 --corner ss_hot -o FILE
-    python3 -m model.loads vswr10 -o loads/vswr10.spice
+    python3 -m model.loads vswr10 -o loads/vswr10.spice [--blocks FILE ...]
     python3 -m model.loads nominal -o loads/nominal.spice
 """
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -79,6 +80,17 @@ def network(gamma_mag, phase_deg):
     """Series R-L-C that shows Gamma at 915 MHz."""
     gamma = gamma_mag * np.exp(1j * np.radians(phase_deg))
     z_load = complex(skrf.tlineFunctions.Gamma0_2_zl(Z0, gamma)[0])
+    result = network_of_impedance(z_load)
+    check = reflection(result)
+    if abs(check - gamma) > 1e-6:
+        raise LoadError(f"network check failed: {check:.6f} against {gamma:.6f}")
+    return result
+
+
+def network_of_impedance(z_load):
+    """Series R-L-C with the impedance z_load at 915 MHz."""
+    if not z_load.real > 0:
+        raise LoadError(f"load resistance must be positive, not {z_load.real:g} ohm")
     reactance = z_load.imag
     if reactance >= 0:
         capacitance = C_SPARE
@@ -86,11 +98,7 @@ def network(gamma_mag, phase_deg):
     else:
         inductance = L_SPARE
         capacitance = 1.0 / (OMEGA * (OMEGA * inductance - reactance))
-    result = Network(z_load.real, inductance, capacitance)
-    check = reflection(result)
-    if abs(check - gamma) > 1e-6:
-        raise LoadError(f"network check failed: {check:.6f} against {gamma:.6f}")
-    return result
+    return Network(z_load.real, inductance, capacitance)
 
 
 def reflection(net):
@@ -102,15 +110,33 @@ def reflection(net):
     return complex(chain.s[0, 0, 0])
 
 
-def worst_phases(corner_names, gamma_mag=VSWR10_GAMMA, phases=PHASES):
-    """Model's worst phase of each corner, from power-on with the loop on."""
-    nets = [network(gamma_mag, phase) for phase in phases]
-    nets = [(net.resistance, net.inductance, net.capacitance) for net in nets]
+def elements(nets):
+    return [(net.resistance, net.inductance, net.capacitance) for net in nets]
+
+
+def worst_phases(models, gamma_mag=VSWR10_GAMMA, phases=PHASES):
+    """Model's worst phase of each corner, from power-on with the loop on.
+
+    models maps each corner to its (Stage, Loop).
+    """
+    loads = elements(network(gamma_mag, phase) for phase in phases)
     table = {}
-    for name in corner_names:
-        run = simulate(nets, corner_table.stage(name))
+    for name, (stage, loop) in models.items():
+        run = simulate(loads, stage, loop)
         table[name] = (worst_phase(phases, run.peak), run.peak)
     return table
+
+
+def committed_phase(path, corner_name):
+    """Phase that a load table written by write_corner_table gives a corner."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise LoadError(f"cannot read {path}: {error}")
+    found = re.findall(rf'echo "load of corner {re.escape(corner_name)}: phase (\S+) deg', text)
+    if len(found) != 1:
+        raise LoadError(f"{path} holds {len(found)} loads for corner {corner_name!r}, not one")
+    return parse_phase(found[0])
 
 
 def _elements(net):
@@ -181,6 +207,8 @@ def main(argv=None):
     point.add_argument("-o", "--output", required=True)
     vswr = sub.add_parser("vswr10")
     vswr.add_argument("-o", "--output", required=True)
+    vswr.add_argument("--blocks", nargs="+", metavar="FILE",
+                      help="block figures (blocks.json of the model bench), one for every corner")
     nominal = sub.add_parser("nominal")
     nominal.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
@@ -193,11 +221,29 @@ def main(argv=None):
         elif args.command == "nominal":
             write_point(args.output, 0.0, 0.0, "tt")
         else:
-            table = worst_phases(list(corner_table.corners()))
+            table = worst_phases(corner_models(args.blocks))
             for name, phase, peak in write_corner_table(args.output, VSWR10_GAMMA, table):
                 print(f"{name:8s} load phase {phase:5.0f} deg  (corner's worst model peak {peak:.3f} V)")
-    except (LoadError, corner_table.CornerError) as error:
+    except (LoadError, corner_table.CornerError, corner_table.BlocksError) as error:
         sys.exit(f"loads: {error}")
+
+
+def corner_models(block_files=None):
+    """(Stage, Loop) of every corner, from block figures or else from the first-cut figures."""
+    names = list(corner_table.corners())
+    if not block_files:
+        return {name: corner_table.model(corner_table.first_cut_blocks(name)) for name in names}
+    by_corner = {}
+    for path in block_files:
+        blocks = corner_table.read_blocks(path)
+        if blocks["corner"] in by_corner:
+            raise LoadError(f"two block files for corner {blocks['corner']}")
+        corner_table.check_corner(blocks, blocks["corner"])
+        by_corner[blocks["corner"]] = blocks
+    missing = [name for name in names if name not in by_corner]
+    if missing:
+        raise LoadError(f"no block figures for corner {', '.join(missing)}")
+    return {name: corner_table.model(by_corner[name]) for name in names}
 
 
 if __name__ == "__main__":

@@ -3,13 +3,32 @@
 #------------------------------------------------------------------
 """Class-E switch network with the bank search in the loop.
 
-The network is linear between switch events, so each RF sample step is
-an exact matrix update (zero-order hold on the supply).  States:
+States of each load, with q the charge on sw:
 
     i_feed   feed coil current, vdd to sw
-    v_sw     switch node
+    u        q / c_ref, the sw voltage the charge would give on c_ref
     i_out    output branch current through L0 and the load reactance
     v_series voltage on C0 in series with any load capacitance
+
+    L_feed  d(i_feed)/dt   = vdd - r_feed i_feed - v
+    c_ref   du/dt          = i_feed - i_out - g v
+    L_out   d(i_out)/dt    = v - r_out i_out - v_series
+    C_s     d(v_series)/dt = i_out
+
+    g = 1 / r_on while rf_in is high or v < 0, else 0
+
+The sw capacitance depends on voltage, so v = V(q) comes from the charge
+curve Q(v), the integral of the incremental capacitance, and is written
+v = u + e(u).  The network is linear in (x, vdd, e), so each step is an
+exact matrix update with e held at its value extrapolated to the middle
+of the step.  A linear capacitance gives e = 0 and an exact solution.
+
+At each strobe the detector holds, with all figures referred to sw,
+
+    W = max over the acquisition window of  v(t) - droop (t_strobe - t)
+
+and each comparator decides W + n > trip, with n a fresh draw of its
+noise.  The search steps on the falling clock edge as in clesta_search.
 """
 from dataclasses import dataclass, field
 
@@ -19,8 +38,12 @@ from scipy.linalg import expm
 F_RF = 915e6
 OMEGA = 2 * np.pi * F_RF
 COIL_Q = 25.0
+CODES = 16
 
 
+#------------------------------------------------------------------
+# board, stage and loop
+#------------------------------------------------------------------
 @dataclass
 class Board:
     l_feed: float = 6.4e-9
@@ -35,164 +58,369 @@ class Board:
     def r_filter(self):
         return OMEGA * self.l_filter / COIL_Q
 
+    def q(self, c_sw):
+        """Relative resonance of the feed coil with a sw capacitance."""
+        return 1.0 / (OMEGA * np.sqrt(self.l_feed * c_sw))
+
+    def c_for_q(self, q):
+        return 1.0 / (OMEGA ** 2 * self.l_feed * q ** 2)
+
 
 @dataclass
 class Stage:
-    """Switch and bank figures of one corner."""
-    vdd: float = 1.2
-    r_on: float = 3.3
-    c_code0: float = 2.4e-12
-    c_step: float = 78e-15
-    codes: int = 16
+    """Switch and sw capacitance of one corner.
 
-    def c_sw(self, code):
-        return self.c_code0 + code * self.c_step
+    c_table holds the incremental sw capacitance at every code (rows) and
+    voltage of v_table, switch off.  It is held at its end values outside
+    the table.
+    """
+    vdd: float
+    r_on: float
+    v_table: np.ndarray
+    c_table: np.ndarray
+
+    def __post_init__(self):
+        self.v_table = np.asarray(self.v_table, dtype=float)
+        self.c_table = np.atleast_2d(np.asarray(self.c_table, dtype=float))
+        if self.c_table.shape[1] != self.v_table.size:
+            raise ValueError("c_table needs one column for each voltage of v_table")
+
+    @classmethod
+    def linear(cls, vdd=1.2, r_on=3.3, c_code0=2.4e-12, c_step=78e-15, codes=CODES):
+        capacitance = c_code0 + c_step * np.arange(codes)
+        return cls(vdd, r_on, np.array([0.0, 5.5]), np.repeat(capacitance[:, None], 2, axis=1))
+
+    @property
+    def codes(self):
+        return self.c_table.shape[0]
+
+    def capacitance(self, code, v):
+        return np.interp(v, self.v_table, self.c_table[code])
+
+    def charge(self, code, v):
+        """Q(v) from 0 V, exact for a capacitance linear between table points."""
+        return self._charge_from_first(code, v) - self._charge_from_first(code, 0.0)
+
+    def _charge_from_first(self, code, v):
+        knots = self.v_table
+        c = self.c_table[code]
+        v = np.asarray(v, dtype=float)
+        q_knots = np.concatenate([[0.0], np.cumsum(np.diff(knots) * (c[1:] + c[:-1]) / 2)])
+        slope = np.diff(c) / np.diff(knots)
+        inside = np.clip(v, knots[0], knots[-1])
+        index = np.clip(np.searchsorted(knots, inside, side="right") - 1, 0, knots.size - 2)
+        dv = inside - knots[index]
+        charge = q_knots[index] + c[index] * dv + slope[index] * dv ** 2 / 2
+        return charge + c[0] * np.minimum(v - knots[0], 0.0) + c[-1] * np.maximum(v - knots[-1], 0.0)
+
+    def c_secant(self, code, v_top=5.0):
+        return float(self.charge(code, v_top)) / v_top
+
+    def q_factor(self, code, board=None):
+        return (board or Board()).q(self.c_secant(code))
 
 
 @dataclass
 class Loop:
-    """Control timing and detector figures, times from the power-on ramp."""
+    """Control timing from the start of the ramp, and the decision figures referred to sw."""
     t_rf: float = 500e-9
     t_enable: float = 600e-9
     period: float = 100e-9
     acquire: float = 40e-9
     update: float = 50e-9
-    v_lo: float = 4.4
-    v_hi: float = 4.7
-    gain: float = 1.0
-    offset: float = 0.0
+    trip_lo: float = 4.4
+    trip_hi: float = 4.7
+    droop: float = 0.0            # V/s at sw while the detector holds
+    noise: float = 0.0            # V rms at sw for each decision, an estimate
+    seed: int = 20261221
     alarm_cycles: int = 4
 
 
 @dataclass
 class Run:
     peak: np.ndarray
+    first_crest: np.ndarray
     settled_peak: np.ndarray
     final_code: np.ndarray
     settle: np.ndarray
     pout: np.ndarray
     efficiency: np.ndarray
     alarm: np.ndarray
-    first_crest: np.ndarray
-    codes_seen: list = field(default_factory=list)
+    turn_on_v: np.ndarray
+    turn_on_slope: np.ndarray
+    code_history: np.ndarray = field(default_factory=lambda: np.zeros((0, 0), dtype=int))
+    update_times: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
-def _system(load, c_sw, g_switch, board):
-    """State matrix and input vector for one series R-L-C load, bank capacitance and switch state."""
-    r_load, l_load, c_load = load
+#------------------------------------------------------------------
+# charge tables
+#------------------------------------------------------------------
+U_LOW, U_HIGH, U_STEP = -3.0, 14.0, 2e-3
+V_LOW, V_HIGH, V_STEP = -4.0, 16.0, 2.5e-3
+
+
+class RangeError(ValueError):
+    pass
+
+
+@dataclass
+class _Charge:
+    """e(u) on one uniform u grid for every code, and u(v) to keep v across a code change."""
+    c_ref: np.ndarray
+    e_flat: np.ndarray
+    de_flat: np.ndarray
+    count: int
+    u_of_v: np.ndarray
+    linear: bool
+
+    def offset(self, code):
+        return code * self.count - U_LOW / U_STEP
+
+    def residual(self, u, offset, out):
+        position = u * (1.0 / U_STEP)
+        position += offset
+        index = position.astype(np.intp)
+        position -= index
+        np.multiply(self.de_flat[index], position, out=out)
+        out += self.e_flat[index]
+        return out
+
+    def u_at(self, v, code):
+        position = np.clip((v - V_LOW) / V_STEP, 0.0, self.u_of_v.shape[1] - 1.000001)
+        index = position.astype(np.intp)
+        fraction = position - index
+        row = self.u_of_v[code, index]
+        return row + fraction * (self.u_of_v[code, index + 1] - row)
+
+
+def _charge_tables(stage):
+    u_grid = np.arange(U_LOW, U_HIGH + U_STEP / 2, U_STEP)
+    v_grid = np.arange(V_LOW, V_HIGH + V_STEP / 2, V_STEP)
+    c_ref = np.array([stage.c_secant(code) for code in range(stage.codes)])
+    e_rows, u_rows = [], []
+    for code in range(stage.codes):
+        charge = stage.charge(code, v_grid)
+        if np.any(np.diff(charge) <= 0):
+            raise ValueError(f"sw charge of code {code} does not rise with voltage")
+        u_of_v = charge / c_ref[code]
+        v_of_u = np.interp(u_grid, u_of_v, v_grid)
+        e_rows.append(v_of_u - u_grid)
+        u_rows.append(u_of_v)
+    e_flat = np.concatenate(e_rows)
+    de_flat = np.append(np.diff(e_flat), 0.0)
+    return _Charge(c_ref, e_flat, de_flat, u_grid.size, np.array(u_rows), bool(np.all(np.abs(e_flat) < 1e-9)))
+
+
+#------------------------------------------------------------------
+# step matrices
+#------------------------------------------------------------------
+def _step_matrices(loads, lane_codes, c_ref, r_on, board, step):
+    """[Phi | Gamma_vdd | Gamma_e] of every (lane, code) pair, switch off and on."""
+    lanes = np.array([lane for lane, _ in lane_codes], dtype=int)
+    codes = np.array([code for _, code in lane_codes], dtype=int)
+    r_load, l_load, c_load = np.asarray(loads, dtype=float)[lanes].T
     l_out = board.l_filter + l_load
-    c_series = board.c_filter * c_load / (board.c_filter + c_load)
     r_out = board.r_filter + r_load
-    a = np.array([
-        [-board.r_feed / board.l_feed, -1 / board.l_feed, 0, 0],
-        [1 / c_sw, -g_switch / c_sw, -1 / c_sw, 0],
-        [0, 1 / l_out, -r_out / l_out, -1 / l_out],
-        [0, 0, 1 / c_series, 0],
-    ])
-    b = np.array([1 / board.l_feed, 0, 0, 0])
-    return a, b
+    c_series = board.c_filter * c_load / (board.c_filter + c_load)
+    c = c_ref[codes]
+    a = np.zeros((lanes.size, 2, 6, 6))
+    for state, g in enumerate((0.0, 1.0 / r_on)):
+        a[:, state, 0, 0] = -board.r_feed / board.l_feed
+        a[:, state, 0, 1] = -1 / board.l_feed
+        a[:, state, 0, 4] = 1 / board.l_feed
+        a[:, state, 0, 5] = -1 / board.l_feed
+        a[:, state, 1, 0] = 1 / c
+        a[:, state, 1, 1] = -g / c
+        a[:, state, 1, 2] = -1 / c
+        a[:, state, 1, 5] = -g / c
+        a[:, state, 2, 1] = 1 / l_out
+        a[:, state, 2, 2] = -r_out / l_out
+        a[:, state, 2, 3] = -1 / l_out
+        a[:, state, 2, 5] = 1 / l_out
+        a[:, state, 3, 2] = 1 / c_series
+    return expm(a * step)[:, :, :4, :]
 
 
-def _discrete(a, b, step):
-    """Exact step of dx/dt = a x + b u for a constant u."""
-    n = a.shape[0]
-    block = np.zeros((n + 1, n + 1))
-    block[:n, :n] = a
-    block[:n, n] = b
-    full = expm(block * step)
-    return full[:n, :n], full[:n, n]
-
-
+#------------------------------------------------------------------
+# time-domain run
+#------------------------------------------------------------------
 def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period=100,
-             fixed_code=None):
-    """Run every load from power-on with the loop on (or at a fixed code).
+             fixed_code=None, settled_span=None, average_span=200e-9):
+    """Run every load from power-on with the loop on, or at a fixed code.
 
-    Each load is a series (resistance, inductance, capacitance).
+    Each load is a series (resistance, inductance, capacitance).  fixed_code
+    is None (loop on everywhere), one code, or one entry per load with -1
+    where the loop runs.
     """
     loop = loop or Loop()
     board = board or Board()
-    loads = [tuple(load) for load in loads]
+    loads = [tuple(float(value) for value in load) for load in loads]
     count = len(loads)
+    if steps_per_period % 2:
+        raise ValueError("steps_per_period must be even")
     step = 1.0 / F_RF / steps_per_period
+    settled_span = loop.period if settled_span is None else settled_span
+    top = stage.codes - 1
 
-    # update matrices per load, code and switch state
-    phi = np.zeros((count, stage.codes, 2, 4, 4))
-    gam = np.zeros((count, stage.codes, 2, 4))
-    for index, load in enumerate(loads):
-        for code in range(stage.codes):
-            for state, g_switch in enumerate((0.0, 1.0 / stage.r_on)):
-                a, b = _system(load, stage.c_sw(code), g_switch, board)
-                phi[index, code, state], gam[index, code, state] = _discrete(a, b, step)
-    gam *= stage.vdd
+    # lanes held at a code and lanes under the loop
+    if fixed_code is None:
+        held = np.full(count, -1)
+    else:
+        held = np.broadcast_to(np.asarray(fixed_code, dtype=int), (count,)).copy()
+    if np.any(held > top):
+        raise ValueError(f"fixed code above {top}")
+    looped = held < 0
+    code = np.where(looped, top, held)
+
+    # matrices of the codes each lane can reach, lanes last
+    charge = _charge_tables(stage)
+    pairs = [(lane, c) for lane in range(count) for c in (range(stage.codes) if looped[lane] else [held[lane]])]
+    matrices = _step_matrices(loads, pairs, charge.c_ref, stage.r_on, board, step)
+    table = np.zeros((count, stage.codes, 2, 4, 6))
+    for (lane, c), matrix in zip(pairs, matrices):
+        table[lane, c] = matrix
+    rows = np.arange(count)
+
+    def select(code):
+        chosen = table[rows, code].transpose(1, 2, 3, 0)
+        return np.ascontiguousarray(chosen[0]), np.ascontiguousarray(chosen[1])
 
     # idle state: switch off, no coil current, C0 charged to vdd
-    x = np.tile([0.0, stage.vdd, 0.0, stage.vdd], (count, 1))
-    code = np.full(count, stage.codes - 1 if fixed_code is None else fixed_code)
-    rows = np.arange(count)
-    r_load = np.array([load[0] for load in loads])
+    vdd = stage.vdd
+    w = np.zeros((6, count))
+    w[1] = charge.u_at(np.full(count, vdd), code)
+    w[3] = vdd
+    w[4] = vdd
+    offset = charge.offset(code)
+    e_now = charge.residual(w[1], offset, np.empty(count))
+    e_last = e_now.copy()
+    v = w[1] + e_now
+    v_last = v.copy()
+    matrix_off, matrix_on = select(code)
+    x_next = np.empty((4, count))
 
-    steps = int(round((t_end - loop.t_rf) / step))
-    peak = np.full(count, stage.vdd)
-    window_peak = np.zeros(count)
-    settled_peak = np.zeros(count)
+    # measures
+    r_load = np.array([load[0] for load in loads])
+    peak = v.copy()
+    low = v.copy()
     first_crest = np.zeros(count)
+    settled_peak = np.full(count, -np.inf)
+    window = np.full(count, -np.inf)
+    energy_out = np.zeros(count)
+    charge_in = np.zeros(count)
+    turn_on_v = np.zeros(count)
+    turn_on_slope = np.zeros(count)
     settle = np.full(count, loop.t_enable)
     hi_run = np.zeros(count, dtype=int)
     alarm = np.zeros(count, dtype=bool)
-    decision_hi = np.zeros(count, dtype=bool)
-    decision_lo = np.ones(count, dtype=bool)
-    energy_out = np.zeros(count)
-    charge_in = np.zeros(count)
-    t_average = t_end - 200e-9
-    codes_seen = []
+    above_hi = np.zeros(count, dtype=bool)
+    above_lo = np.ones(count, dtype=bool)
+    rng = np.random.default_rng(loop.seed)
+    history, update_times = [], []
+
+    # events, all timed from the start of the ramp
+    steps = int(round((t_end - loop.t_rf) / step))
+    half = steps_per_period // 2
+    t_first = loop.t_rf + 1.0 / F_RF
+    t_settled = t_end - settled_span
+    t_average = t_end - average_span
     next_strobe = np.ceil(loop.t_rf / loop.period) * loop.period
     next_update = next_strobe - loop.period + loop.update
     if next_update <= loop.t_rf:
         next_update += loop.period
 
     for n in range(steps):
-        t = loop.t_rf + n * step
-        on = ((n % steps_per_period) < steps_per_period // 2)
-        state = np.where(on | (x[:, 1] < 0), 1, 0)
-        x = np.einsum("pij,pj->pi", phi[rows, code, state], x) + gam[rows, code, state]
-        t_next = t + step
-        v_sw = x[:, 1]
-        np.maximum(peak, v_sw, out=peak)
-        if t_next < loop.t_rf + 1.0 / F_RF:
-            np.maximum(first_crest, v_sw, out=first_crest)
-        if t_next > next_strobe - loop.acquire:
-            np.maximum(window_peak, v_sw, out=window_peak)
-        if t_next > t_end - loop.period:
-            np.maximum(settled_peak, v_sw, out=settled_peak)
-        if t_next > t_average:
-            energy_out += x[:, 2] ** 2 * r_load * step
-            charge_in += x[:, 0] * step
+        t_next = loop.t_rf + (n + 1) * step
+        phase = n % steps_per_period
+        drive_on = phase < half
 
+        # switch turns on: sw voltage and slope just before
+        if phase == 0 and n > 0:
+            turn_on_v[:] = v
+            turn_on_slope[:] = (v - v_last) / step
+            np.minimum(low, v, out=low)
+            if peak.max() > V_HIGH - 1.0 or low.min() < U_LOW + 1.0:
+                raise RangeError("sw left the range of the charge tables")
+        if phase == steps_per_period - 1:
+            v_last[:] = v
+
+        # one exact step, with e at the middle of the step
+        if not charge.linear:
+            np.subtract(e_now, e_last, out=w[5])
+            w[5] *= 0.5
+            w[5] += e_now
+        if drive_on:
+            np.einsum("ijl,jl->il", matrix_on, w, out=x_next)
+        else:
+            np.einsum("ijl,jl->il", matrix_off, w, out=x_next)
+            # sw below ground turns the switch on in reverse
+            if v.min() < 0:
+                reverse = np.flatnonzero(v < 0)
+                x_next[:, reverse] = np.einsum("ijl,jl->il", matrix_on[:, :, reverse], w[:, reverse])
+        w[:4] = x_next
+        if charge.linear:
+            v[:] = w[1]
+        else:
+            e_last, e_now = e_now, e_last
+            charge.residual(w[1], offset, out=e_now)
+            np.add(w[1], e_now, out=v)
+
+        # peaks and averages
+        np.maximum(peak, v, out=peak)
+        if t_next <= t_first:
+            np.maximum(first_crest, v, out=first_crest)
+        if t_next > next_strobe - loop.acquire:
+            if loop.droop:
+                np.maximum(window, v - loop.droop * (next_strobe - t_next), out=window)
+            else:
+                np.maximum(window, v, out=window)
+        if t_next > t_settled:
+            np.maximum(settled_peak, v, out=settled_peak)
+        if t_next > t_average:
+            energy_out += w[2] ** 2 * r_load * step
+            charge_in += w[0] * step
+
+        # comparators latch on the rising clock edge
         if t_next >= next_strobe:
-            reading = loop.gain * window_peak + loop.offset
-            decision_hi = reading > loop.v_hi
-            decision_lo = reading > loop.v_lo
-            window_peak[:] = 0.0
+            noise = rng.standard_normal((2, count)) * loop.noise
+            above_hi = window + noise[0] > loop.trip_hi
+            above_lo = window + noise[1] > loop.trip_lo
+            window[:] = -np.inf
             next_strobe += loop.period
+
+        # search steps on the falling edge, as rtl/clesta_search.sv
         if t_next >= next_update:
-            if fixed_code is None and next_update > loop.t_enable:
-                top = stage.codes - 1
-                full_hi = decision_hi & (code == top)
-                hi_run = np.where(full_hi, hi_run + 1, 0)
-                alarm = hi_run >= loop.alarm_cycles
-                new_code = np.where(decision_hi, np.minimum(code + 1, top),
-                                    np.where(~decision_lo, np.maximum(code - 1, 0), code))
-                settle = np.where(new_code != code, next_update, settle)
-                code = new_code
-                codes_seen.append(code.copy())
+            if next_update > loop.t_enable and looped.any():
+                full_hi = above_hi & (code == top)
+                hi_run = np.where(full_hi, np.minimum(hi_run + 1, loop.alarm_cycles), 0)
+                alarm = np.where(looped, hi_run >= loop.alarm_cycles, alarm)
+                stepped = np.where(above_hi, np.minimum(code + 1, top),
+                                   np.where(~above_lo, np.maximum(code - 1, 0), code))
+                stepped = np.where(looped, stepped, code)
+                changed = np.flatnonzero(stepped != code)
+                if changed.size:
+                    # the bank changes over a gate edge, so v carries across
+                    code = stepped
+                    w[1, changed] = charge.u_at(v[changed], code[changed])
+                    offset = charge.offset(code)
+                    charge.residual(w[1], offset, out=e_now)
+                    e_last[:] = e_now
+                    matrix_off, matrix_on = select(code)
+                    settle[changed] = next_update
+                history.append(code.copy())
+                update_times.append(next_update)
             next_update += loop.period
 
-    span = t_end - t_average
+    span = min(average_span, t_end - loop.t_rf)
     pout = energy_out / span
-    pdc = stage.vdd * charge_in / span
-    return Run(peak=peak, settled_peak=settled_peak, final_code=code, settle=settle,
-               pout=pout, efficiency=pout / pdc, alarm=alarm, first_crest=first_crest,
-               codes_seen=codes_seen)
+    pdc = vdd * charge_in / span
+    with np.errstate(divide="ignore", invalid="ignore"):
+        efficiency = np.where(pdc > 0, pout / pdc, np.nan)
+    return Run(peak=peak, first_crest=first_crest, settled_peak=settled_peak, final_code=code,
+               settle=settle, pout=pout, efficiency=efficiency, alarm=alarm,
+               turn_on_v=turn_on_v, turn_on_slope=turn_on_slope,
+               code_history=np.array(history, dtype=int).reshape(len(history), count),
+               update_times=np.array(update_times))
 
 
 def worst_phase(phases_deg, peaks):

@@ -1,0 +1,101 @@
+#------------------------------------------------------------------
+# sweep.py  load-pull sweeps of the model at one corner
+#------------------------------------------------------------------
+import numpy as np
+
+from . import loads
+from .network import simulate, worst_phase
+
+# |Gamma| rings of the loop sweeps, 36 phases each, beside the centre. Once the
+# loop has stepped, every peak lies within one bank step above the hi trip, and a
+# 0.025 grid found the same highest peak as a 0.1 grid at tt and ff_cold.
+RINGS = tuple(round(0.05 * k, 2) for k in range(1, 17)) + (0.82,)
+RINGS_19 = (0.85, 0.9)
+SWEEP_LIMIT = 0.82
+SWEEP19_LIMIT = 0.9
+VSWR3_GAMMA = 0.5
+PHASES = loads.PHASES
+
+# fixed-code runs from RF start: settled efficiency, and the held run of the transistors
+FIXED_RUN = 400e-9
+HELD_RUN = 200e-9
+HELD_SPAN = 20e-9
+
+
+def _lanes(rings, committed_phase):
+    gamma = [0.0]
+    phase = [0.0]
+    for ring in rings:
+        gamma += [ring] * PHASES.size
+        phase += list(PHASES)
+    gamma += [loads.VSWR10_GAMMA] * PHASES.size + [loads.VSWR10_GAMMA]
+    phase += list(PHASES) + [committed_phase]
+    return np.array(gamma), np.array(phase, dtype=float)
+
+
+def _elements(gamma, phase):
+    return loads.elements(loads.network(g, p) for g, p in zip(gamma, phase))
+
+
+def held_peaks(stage, loop, committed_phase, steps_per_period=100):
+    """Settled peak at every fixed code into the VSWR 10:1 load, as the held transistor run."""
+    load = _elements([loads.VSWR10_GAMMA], [committed_phase]) * stage.codes
+    run = simulate(load, stage, loop, t_end=loop.t_rf + HELD_RUN, steps_per_period=steps_per_period,
+                   fixed_code=np.arange(stage.codes), settled_span=HELD_SPAN)
+    return run.settled_peak
+
+
+def run(stage, loop, committed_phase, steps_per_period=100, rings=None):
+    """Loop sweep, VSWR 3:1 efficiency and the VSWR 10:1 figures of one corner."""
+    gamma, phase = _lanes(rings or RINGS + RINGS_19, committed_phase)
+    sweep = simulate(_elements(gamma, phase), stage, loop, steps_per_period=steps_per_period)
+
+    # fixed codes at VSWR 3:1
+    codes = np.repeat(np.arange(stage.codes), PHASES.size)
+    fixed_phase = np.tile(PHASES, stage.codes).astype(float)
+    fixed = simulate(_elements(np.full(codes.size, VSWR3_GAMMA), fixed_phase), stage, loop,
+                     t_end=loop.t_rf + FIXED_RUN, steps_per_period=steps_per_period, fixed_code=codes)
+    fixed_efficiency = fixed.efficiency.reshape(stage.codes, PHASES.size)
+
+    # held runs at the committed phase
+    held = held_peaks(stage, loop, committed_phase, steps_per_period)
+
+    # figures
+    ring10 = slice(gamma.size - PHASES.size - 1, gamma.size - 1)
+    committed = gamma.size - 1
+    in_sweep = gamma <= SWEEP_LIMIT + 1e-9
+    in_sweep19 = gamma <= SWEEP19_LIMIT + 1e-9
+    vswr3 = np.flatnonzero(np.isclose(gamma, VSWR3_GAMMA))
+    if vswr3.size != PHASES.size:
+        raise ValueError(f"the sweep has no ring at |Gamma| {VSWR3_GAMMA}")
+    loss = 100 * (fixed_efficiency.max(axis=0) - sweep.efficiency[vswr3])
+    code10 = int(sweep.final_code[committed])
+    worst = worst_phase(PHASES, sweep.peak[ring10])
+    figures = {
+        "sweep_peak_v": float(sweep.peak[in_sweep].max()),
+        "sweep19_peak_v": float(sweep.peak[in_sweep19].max()),
+        "sweep_first_crest_v": float(sweep.first_crest[in_sweep].max()),
+        "sweep_alarms": int(np.count_nonzero(sweep.alarm[in_sweep])),
+        "sweep19_alarms": int(np.count_nonzero(sweep.alarm[in_sweep19])),
+        "vswr3_eff_loss_pts": float(loss.max()),
+        "vswr3_worst_phase_deg": float(PHASES[int(np.argmax(loss))]),
+        "worst_phase_deg": worst,
+        "worst_phase_peak_v": float(sweep.peak[ring10].max()),
+        "committed_phase_deg": float(committed_phase),
+        "committed_phase_peak_v": float(sweep.peak[committed]),
+        "worst_phase_differs": int(worst != float(committed_phase) % 360),
+        "vswr10_settled_code": code10,
+        "vswr10_settle_us": float(sweep.settle[committed] * 1e6),
+        "vswr10_settled_peak_v": float(sweep.settled_peak[committed]),
+        "model_held_peak_v": float(held[code10]),
+    }
+    arrays = {
+        "gamma": gamma, "phase_deg": phase,
+        "peak_v": sweep.peak, "first_crest_v": sweep.first_crest, "settled_peak_v": sweep.settled_peak,
+        "final_code": sweep.final_code, "efficiency": sweep.efficiency, "pout_w": sweep.pout,
+        "alarm": sweep.alarm, "settle_s": sweep.settle,
+        "code_history": sweep.code_history, "update_times_s": sweep.update_times,
+        "vswr3_phase_deg": PHASES.astype(float), "vswr3_fixed_efficiency": fixed_efficiency,
+        "vswr3_loss_pts": loss, "held_peak_by_code_v": held,
+    }
+    return figures, arrays

@@ -4,6 +4,7 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +12,7 @@ import pytest
 from model import loads
 
 OMEGA = 2 * math.pi * 915e6
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_matched_load_is_fifty_ohm():
@@ -116,3 +118,37 @@ def test_corner_table_refuses_an_unknown_corner(tmp_path):
     with pytest.raises(loads.corner_table.CornerError):
         loads.write_corner_table(tmp_path / "x.spice", loads.VSWR10_GAMMA,
                                  {"nokit_corner": (10.0, np.array([4.0]))})
+
+
+def test_network_of_an_impedance_keeps_its_reactance():
+    for z_load in (complex(30, 40), complex(30, -40), complex(285.4, 0.0)):
+        net = loads.network_of_impedance(z_load)
+        assert net.resistance == pytest.approx(z_load.real, rel=1e-12)
+        assert net.reactance == pytest.approx(z_load.imag, abs=1e-9)
+    with pytest.raises(loads.LoadError, match="positive"):
+        loads.network_of_impedance(complex(-5, 10))
+
+
+def test_committed_phase_is_read_for_each_corner(tmp_path):
+    path = tmp_path / "vswr10.spice"
+    table = {"ss_hot": (80.0, np.array([4.1, 4.9])), "ff_cold": (10.0, np.array([4.8, 4.0]))}
+    loads.write_corner_table(path, loads.VSWR10_GAMMA, table)
+    assert loads.committed_phase(path, "ss_hot") == 80.0
+    assert loads.committed_phase(path, "ff_cold") == 10.0
+    with pytest.raises(loads.LoadError, match="0 loads for corner 'tt'"):
+        loads.committed_phase(path, "tt")
+    with pytest.raises(loads.LoadError, match="cannot read"):
+        loads.committed_phase(tmp_path / "none.spice", "tt")
+
+
+def test_committed_table_names_every_corner():
+    for name in loads.corner_table.corners():
+        assert 0 <= loads.committed_phase(ROOT / "loads" / "vswr10.spice", name) < 360
+
+
+def test_block_figures_must_cover_every_corner():
+    stub = ROOT / "tests" / "cases" / "model" / "blocks_stub_tt.json"
+    with pytest.raises(loads.LoadError, match="no block figures for corner ss_hot"):
+        loads.corner_models([stub])
+    with pytest.raises(loads.LoadError, match="two block files for corner tt"):
+        loads.corner_models([stub, stub])

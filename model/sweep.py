@@ -99,3 +99,50 @@ def run(stage, loop, committed_phase, steps_per_period=100, rings=None):
         "vswr3_loss_pts": loss, "held_peak_by_code_v": held,
     }
     return figures, arrays
+
+
+#------------------------------------------------------------------
+# step and grid checks
+#------------------------------------------------------------------
+def converge(stage, loop, steps=(50, 100, 200, 400, 800), gamma=loads.VSWR10_GAMMA):
+    """Peaks at codes 0 and 15 over 36 phases for each step count, against the finest."""
+    nets = _elements(np.full(PHASES.size, gamma), PHASES) * 2
+    codes = [0] * PHASES.size + [stage.codes - 1] * PHASES.size
+    runs = {count: simulate(nets, stage, loop, t_end=loop.t_rf + HELD_RUN, steps_per_period=count,
+                            fixed_code=codes, settled_span=HELD_SPAN) for count in steps}
+    finest = runs[max(steps)]
+    table = []
+    for count in steps:
+        run = runs[count]
+        table.append((count, float(run.peak.max()), float(run.settled_peak.max()),
+                      float(np.max(np.abs(run.peak / finest.peak - 1)) * 100),
+                      float(np.max(np.abs(run.settled_peak / finest.settled_peak - 1)) * 100)))
+    return table
+
+
+def main(argv=None):
+    import argparse
+    from . import corners as corner_table
+
+    parser = argparse.ArgumentParser(prog="model.sweep", description="step and grid checks of the model")
+    parser.add_argument("check", choices=["converge", "rings"])
+    parser.add_argument("--blocks", required=True, metavar="FILE")
+    args = parser.parse_args(argv)
+    try:
+        stage, loop = corner_table.model(corner_table.read_blocks(args.blocks))
+    except corner_table.BlocksError as error:
+        raise SystemExit(f"sweep: {error}")
+    if args.check == "converge":
+        print("steps  peak_v    settled_v  peak_dev_pct  settled_dev_pct  (against the finest)")
+        for row in converge(stage, loop):
+            print("%5d  %.4f    %.4f     %.3f         %.3f" % row)
+    else:
+        fine = tuple(np.round(np.arange(0.025, 0.81, 0.025), 3)) + (0.82,) + RINGS_19 + (0.875,)
+        for name, rings in (("chosen", RINGS + RINGS_19), ("0.025", fine)):
+            figures, _ = run(stage, loop, 0.0, rings=rings)
+            print(f"{name:7s} rings: sweep_peak_v {figures['sweep_peak_v']:.4f}"
+                  f"  sweep19_peak_v {figures['sweep19_peak_v']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

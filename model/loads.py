@@ -197,6 +197,24 @@ def write_corner_table(path, gamma_mag, table, limits=None):
     return chosen
 
 
+def corner_models(block_files=None):
+    """(Stage, Loop) of every corner, from block figures or else from the first-cut figures."""
+    names = list(corner_table.corners())
+    if not block_files:
+        return {name: corner_table.model(corner_table.first_cut_blocks(name)) for name in names}
+    by_corner = {}
+    for path in block_files:
+        blocks = corner_table.read_blocks(path)
+        if blocks["corner"] in by_corner:
+            raise LoadError(f"two block files for corner {blocks['corner']}")
+        corner_table.check_corner(blocks, blocks["corner"])
+        by_corner[blocks["corner"]] = blocks
+    missing = [name for name in names if name not in by_corner]
+    if missing:
+        raise LoadError(f"no block figures for corner {', '.join(missing)}")
+    return {name: corner_table.model(by_corner[name]) for name in names}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.loads", description="antenna load networks")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -226,24 +244,6 @@ def main(argv=None):
                 print(f"{name:8s} load phase {phase:5.0f} deg  (corner's worst model peak {peak:.3f} V)")
     except (LoadError, corner_table.CornerError, corner_table.BlocksError) as error:
         sys.exit(f"loads: {error}")
-
-
-def corner_models(block_files=None):
-    """(Stage, Loop) of every corner, from block figures or else from the first-cut figures."""
-    names = list(corner_table.corners())
-    if not block_files:
-        return {name: corner_table.model(corner_table.first_cut_blocks(name)) for name in names}
-    by_corner = {}
-    for path in block_files:
-        blocks = corner_table.read_blocks(path)
-        if blocks["corner"] in by_corner:
-            raise LoadError(f"two block files for corner {blocks['corner']}")
-        corner_table.check_corner(blocks, blocks["corner"])
-        by_corner[blocks["corner"]] = blocks
-    missing = [name for name in names if name not in by_corner]
-    if missing:
-        raise LoadError(f"no block figures for corner {', '.join(missing)}")
-    return {name: corner_table.model(by_corner[name]) for name in names}
 
 
 if __name__ == "__main__":

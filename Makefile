@@ -163,9 +163,12 @@ MODEL_DIR     = build/signoff/model_sweep_$(CORNER)/spec/model/$(CORNER)
 model-sweep: build
 	@test -n "$(filter $(CORNER),$(CORNERS))" -a "$(words $(CORNER))" = 1 || \
 	    { echo "model-sweep: unknown corner '$(CORNER)', give one of: $(CORNERS)" >&2; exit 2; }
-	rm -f build/model_sweep/$(CORNER).png
-	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner '$(CORNER)' --samples 0 --out build/signoff/model_sweep_$(CORNER)
-	$(PYTHON) tools/plot_model_sweep.py $(MODEL_DIR)/model_sweep.npz build/model_sweep/$(CORNER).png
+	rm -f build/model_sweep/$(CORNER).png $(MODEL_DIR)/model_sweep.npz
+	@# a missed row still leaves a sweep to draw, so the plot is made before signoff's status is returned
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner '$(CORNER)' --samples 0 --out build/signoff/model_sweep_$(CORNER); \
+	status=$$?; \
+	test -f $(MODEL_DIR)/model_sweep.npz || { echo "model-sweep: the model bench left no sweep" >&2; exit 1; }; \
+	$(PYTHON) tools/plot_model_sweep.py $(MODEL_DIR)/model_sweep.npz build/model_sweep/$(CORNER).png && exit $$status
 
 # extracted pa_stage with its parallel fingers merged, which every bench
 # that holds the stage simulates

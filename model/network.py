@@ -150,6 +150,8 @@ class Run:
     turn_on_slope: np.ndarray
     code_history: np.ndarray = field(default_factory=lambda: np.zeros((0, 0), dtype=int))
     update_times: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    trace_times: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    trace_v: np.ndarray = field(default_factory=lambda: np.zeros((0, 0)))
 
 
 #------------------------------------------------------------------
@@ -245,12 +247,12 @@ def _step_matrices(loads, lane_codes, c_ref, r_on, board, step):
 # time-domain run
 #------------------------------------------------------------------
 def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period=100,
-             fixed_code=None, settled_span=None, average_span=200e-9):
+             fixed_code=None, settled_span=None, average_span=200e-9, trace_after=None):
     """Run every load from power-on with the loop on, or at a fixed code.
 
     Each load is a series (resistance, inductance, capacitance).  fixed_code
     is None (loop on everywhere), one code, or one entry per load with -1
-    where the loop runs.
+    where the loop runs.  trace_after keeps v of every load from that time.
     """
     loop = loop or Loop()
     board = board or Board()
@@ -317,6 +319,7 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
     above_lo = np.ones(count, dtype=bool)
     rng = np.random.default_rng(loop.seed)
     history, update_times = [], []
+    trace_times, trace_v = [], []
 
     # events, all timed from the start of the ramp
     steps = int(round((t_end - loop.t_rf) / step))
@@ -379,6 +382,9 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         if t_next > t_average:
             energy_out += w[2] ** 2 * r_load * step
             charge_in += w[0] * step
+        if trace_after is not None and t_next >= trace_after:
+            trace_times.append(t_next)
+            trace_v.append(v.copy())
 
         # comparators latch on the rising clock edge
         if t_next >= next_strobe:
@@ -420,7 +426,8 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
                settle=settle, pout=pout, efficiency=efficiency, alarm=alarm,
                turn_on_v=turn_on_v, turn_on_slope=turn_on_slope,
                code_history=np.array(history, dtype=int).reshape(len(history), count),
-               update_times=np.array(update_times))
+               update_times=np.array(update_times),
+               trace_times=np.array(trace_times), trace_v=np.array(trace_v).reshape(len(trace_v), count))
 
 
 def worst_phase(phases_deg, peaks):

@@ -1,14 +1,17 @@
 #------------------------------------------------------------------
 # sweep.py  load-pull sweeps of the model at one corner
 #------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 
 from . import loads
 from .network import simulate, worst_phase
 
-# |Gamma| rings of the loop sweeps, 36 phases each, beside the centre. Once the
-# loop has stepped, every peak lies within one bank step above the hi trip, and a
-# 0.025 grid found the same highest peak as a 0.1 grid at tt and ff_cold.
+# |Gamma| rings of the loop sweeps, 36 phases each, beside the centre. The highest
+# peaks are first crests at code 15, which grow towards the rim, and loop peaks,
+# which stay within a bank step of the hi trip. A 0.025 grid found the same highest
+# peaks at tt and ff_cold (python3 -m model.sweep rings).
 RINGS = tuple(round(0.05 * k, 2) for k in range(1, 17)) + (0.82,)
 RINGS_19 = (0.85, 0.9)
 SWEEP_LIMIT = 0.82
@@ -68,7 +71,9 @@ def run(stage, loop, committed_phase, steps_per_period=100, rings=None):
     vswr3 = np.flatnonzero(np.isclose(gamma, VSWR3_GAMMA))
     if vswr3.size != PHASES.size:
         raise ValueError(f"the sweep has no ring at |Gamma| {VSWR3_GAMMA}")
-    loss = 100 * (fixed_efficiency.max(axis=0) - sweep.efficiency[vswr3])
+    # Where the loop settles on the best code both runs reach the same steady state,
+    # so the loss is rounded to 1e-4 points to keep rounding noise out of the figure.
+    loss = np.round(100 * (fixed_efficiency.max(axis=0) - sweep.efficiency[vswr3]), 4) + 0.0
     code10 = int(sweep.final_code[committed])
     worst = worst_phase(PHASES, sweep.peak[ring10])
     figures = {
@@ -120,17 +125,68 @@ def converge(stage, loop, steps=(50, 100, 200, 400, 800), gamma=loads.VSWR10_GAM
     return table
 
 
+def _width(times, v, level):
+    """Mean time per crest above a level."""
+    above = v > level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    falling = falling[falling > rising[0]] if rising.size else falling
+    count = min(rising.size, falling.size)
+    if count == 0:
+        return float("nan")
+    return float(np.mean(times[falling[:count]] - times[rising[:count]]))
+
+
+def held_against_transistors(workdir, code):
+    """Model's sw waveform over the held run's last 20 ns beside the transistors' own.
+
+    workdir is a model bench folder, with blocks.json and the crest file
+    that model/blocks.py writes for the held run.
+    """
+    from . import corners as corner_table
+
+    workdir = Path(workdir)
+    blocks = corner_table.read_blocks(workdir / "blocks.json")
+    stage, loop = corner_table.model(blocks)
+    crest_file = workdir / "blocks" / f"held_peak_{code}" / "crest.txt"
+    if not crest_file.is_file():
+        raise corner_table.BlocksError(f"no held run of code {code} at {crest_file}")
+    transistors = np.loadtxt(crest_file)
+    phase = loads.committed_phase(Path(__file__).resolve().parent.parent / "loads" / "vswr10.spice",
+                                  blocks["corner"])
+    run = simulate(_elements([loads.VSWR10_GAMMA], [phase]), stage, loop, t_end=loop.t_rf + HELD_RUN,
+                   fixed_code=code, settled_span=HELD_SPAN, trace_after=loop.t_rf + HELD_RUN - HELD_SPAN)
+    model_times = run.trace_times - loop.t_rf
+    rows = []
+    for name, times, v in (("model", model_times, run.trace_v[:, 0]),
+                           ("transistors", transistors[:, 0], transistors[:, 1])):
+        rows.append((name, float(v.max()), float(v.min()), _width(times, v, 1.0), _width(times, v, 3.0)))
+    return rows, (model_times, run.trace_v[:, 0]), (transistors[:, 0], transistors[:, 1])
+
+
 def main(argv=None):
     import argparse
     from . import corners as corner_table
 
-    parser = argparse.ArgumentParser(prog="model.sweep", description="step and grid checks of the model")
-    parser.add_argument("check", choices=["converge", "rings"])
-    parser.add_argument("--blocks", required=True, metavar="FILE")
+    parser = argparse.ArgumentParser(prog="model.sweep", description="step, grid and held-run checks of the model")
+    parser.add_argument("check", choices=["converge", "rings", "held"])
+    parser.add_argument("--blocks", metavar="FILE", help="block figures (converge, rings)")
+    parser.add_argument("--workdir", help="model bench folder (held)")
+    parser.add_argument("--code", type=int, default=0, help="held code (held)")
     args = parser.parse_args(argv)
     try:
+        if args.check == "held":
+            if not args.workdir:
+                raise SystemExit("sweep: held needs --workdir")
+            rows, _, _ = held_against_transistors(args.workdir, args.code)
+            print("             peak_v  min_v   ns_above_1v  ns_above_3v")
+            for row in rows:
+                print("%-11s  %.4f  %.4f  %.4f       %.4f" % (row[0], row[1], row[2], row[3] * 1e9, row[4] * 1e9))
+            return
+        if not args.blocks:
+            raise SystemExit(f"sweep: {args.check} needs --blocks")
         stage, loop = corner_table.model(corner_table.read_blocks(args.blocks))
-    except corner_table.BlocksError as error:
+    except (corner_table.BlocksError, loads.LoadError) as error:
         raise SystemExit(f"sweep: {error}")
     if args.check == "converge":
         print("steps  peak_v    settled_v  peak_dev_pct  settled_dev_pct  (against the finest)")

@@ -125,3 +125,21 @@ def test_plot_refuses_a_missing_sweep(tmp_path):
                              str(tmp_path / "x.png")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no model sweep at" in result.stderr
+
+
+def test_held_run_is_set_beside_the_transistors(tmp_path):
+    # a made-up transistor crest of 4.5 V over the last 20 ns, a raised cosine
+    (tmp_path / "blocks.json").write_text(STUB.read_text())
+    folder = tmp_path / "blocks" / "held_peak_3"
+    folder.mkdir(parents=True)
+    times = np.linspace(180e-9, 200e-9, 4001)
+    crest = 2.25 + 2.25 * np.cos(2 * np.pi * 915e6 * times)
+    np.savetxt(folder / "crest.txt", np.c_[times, crest])
+    rows, model_wave, _ = sweep.held_against_transistors(tmp_path, 3)
+    assert [row[0] for row in rows] == ["model", "transistors"]
+    assert rows[1][1] == pytest.approx(4.5, abs=1e-3)
+    assert rows[1][3] == pytest.approx(np.arccos(-5 / 9) / np.pi / 915e6, rel=0.01)
+    assert 3.0 < rows[0][1] < 6.0
+    assert model_wave[0][0] == pytest.approx(180e-9, abs=1e-11)
+    with pytest.raises(model.corners.BlocksError, match="no held run of code 4"):
+        sweep.held_against_transistors(tmp_path, 4)

@@ -221,20 +221,26 @@ def run_switch(folder, values, cpu):
 
 
 def run_sw_cap(folder, values, vaux, cpu):
-    names = [f"c_{code}_{k}_f" for code in range(CODES) for k in range(GRID_POINTS)]
+    rising = [f"c_{code}_{k}_f" for code in range(CODES) for k in range(GRID_POINTS)]
+    falling = [f"c_fall_{code}_{k}_f" for code in range(CODES) for k in range(GRID_POINTS)]
     gates = [f"bank_g{bit}_v_{code}" for code in range(CODES) for bit in (3, 2, 1, 0)]
     switch = [f"gate_v_{code}" for code in range(CODES)]
     figures, _ = run_deck("sw_cap", folder,
                           dict(values, GRID_STEP=GRID_STEP_V, GRID_LAST=GRID_POINTS - 1),
-                          names + gates + switch + ["slew_v_per_s"], cpu)
+                          rising + falling + gates + switch + ["slew_v_per_s"], cpu)
     for code in range(CODES):
         check_bank_gates(figures, code, f"_{code}", vaux, "sw_cap")
         if figures[f"gate_v_{code}"] > 0.1:
             raise BlockRunError(f"sw_cap: switch gate rose to {figures[f'gate_v_{code}']:.3f} V at code {code}")
-    rows = [[figures[f"c_{code}_{k}_f"] for k in range(GRID_POINTS)] for code in range(CODES)]
-    if min(min(row) for row in rows) <= 0:
-        raise BlockRunError("sw_cap: capacitance not positive")
-    return {"v": [round(k * GRID_STEP_V, 6) for k in range(GRID_POINTS)], "c_f": rows,
+
+    # one table for each edge direction
+    tables = {}
+    for key, prefix in (("c_f", "c"), ("c_fall_f", "c_fall")):
+        rows = [[figures[f"{prefix}_{code}_{k}_f"] for k in range(GRID_POINTS)] for code in range(CODES)]
+        if min(min(row) for row in rows) <= 0:
+            raise BlockRunError(f"sw_cap: {key} capacitance not positive")
+        tables[key] = rows
+    return {"v": [round(k * GRID_STEP_V, 6) for k in range(GRID_POINTS)], **tables,
             "slew_v_per_s": figures["slew_v_per_s"]}
 
 

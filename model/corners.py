@@ -136,6 +136,14 @@ def check_blocks(blocks):
     if np.any(c < C_RANGE[0]) or np.any(c > C_RANGE[1]):
         raise BlocksError(f"sw_cap.c_f must be in farads, between {C_RANGE[0]:g} and {C_RANGE[1]:g}")
 
+    # falling edge, the rising table when absent
+    if "c_fall_f" in blocks["sw_cap"]:
+        c_fall = _array(blocks, "sw_cap", "c_fall_f")
+        if c_fall.shape != c.shape:
+            raise BlocksError(f"sw_cap.c_fall_f must have the shape of sw_cap.c_f, not {c_fall.shape}")
+        if np.any(c_fall < C_RANGE[0]) or np.any(c_fall > C_RANGE[1]):
+            raise BlocksError(f"sw_cap.c_fall_f must be in farads, between {C_RANGE[0]:g} and {C_RANGE[1]:g}")
+
     # detector and comparators
     slope = _number(blocks, "detector", "slope", low=0.01, high=2.0)
     intercept = _number(blocks, "detector", "intercept_v", low=-3.0, high=3.0)
@@ -185,9 +193,11 @@ def check_corner(blocks, name, path=LIMITS):
 # model of a corner
 #------------------------------------------------------------------
 def stage_from_blocks(blocks):
+    sw_cap = blocks["sw_cap"]
+    c_fall = np.array(sw_cap["c_fall_f"], dtype=float) if "c_fall_f" in sw_cap else None
     return Stage(vdd=float(blocks["vdd"]), r_on=float(blocks["switch"]["r_on_ohm"]),
-                 v_table=np.array(blocks["sw_cap"]["v"], dtype=float),
-                 c_table=np.array(blocks["sw_cap"]["c_f"], dtype=float))
+                 v_table=np.array(sw_cap["v"], dtype=float),
+                 c_table=np.array(sw_cap["c_f"], dtype=float), c_fall=c_fall)
 
 
 def loop_from_blocks(blocks, **timing):

@@ -23,6 +23,11 @@ v = u + e(u).  The network is linear in (x, vdd, e), so each step is an
 exact matrix update with e held at its value extrapolated to the middle
 of the step.  A linear capacitance gives e = 0 and an exact solution.
 
+The capacitance also depends on the direction of the edge.  mid charges
+through the cascode while sw rises and keeps that charge while sw falls,
+until sw is below about 1 V.  There is one curve Q(v) for each direction,
+and whenever v turns, u is mapped onto the other curve at the same v.
+
 At each strobe the detector holds, with all figures referred to sw,
 
     W = max over the acquisition window of  v(t) - droop (t_strobe - t)
@@ -71,19 +76,26 @@ class Stage:
     """Switch and sw capacitance of one corner.
 
     c_table holds the incremental sw capacitance at every code (rows) and
-    voltage of v_table, switch off.  It is held at its end values outside
-    the table.
+    voltage of v_table, switch off, on a rising edge, and c_fall the same
+    on a falling edge (c_table when not given).  Both are held at their end
+    values outside the table.
     """
     vdd: float
     r_on: float
     v_table: np.ndarray
     c_table: np.ndarray
+    c_fall: np.ndarray = None
 
     def __post_init__(self):
         self.v_table = np.asarray(self.v_table, dtype=float)
         self.c_table = np.atleast_2d(np.asarray(self.c_table, dtype=float))
+        if self.c_fall is None:
+            self.c_fall = self.c_table.copy()
+        self.c_fall = np.atleast_2d(np.asarray(self.c_fall, dtype=float))
         if self.c_table.shape[1] != self.v_table.size:
             raise ValueError("c_table needs one column for each voltage of v_table")
+        if self.c_fall.shape != self.c_table.shape:
+            raise ValueError("c_fall needs the shape of c_table")
 
     @classmethod
     def linear(cls, vdd=1.2, r_on=3.3, c_code0=2.4e-12, c_step=78e-15, codes=CODES):
@@ -94,16 +106,19 @@ class Stage:
     def codes(self):
         return self.c_table.shape[0]
 
-    def capacitance(self, code, v):
-        return np.interp(v, self.v_table, self.c_table[code])
+    def table(self, falling=False):
+        return self.c_fall if falling else self.c_table
 
-    def charge(self, code, v):
+    def capacitance(self, code, v, falling=False):
+        return np.interp(v, self.v_table, self.table(falling)[code])
+
+    def charge(self, code, v, falling=False):
         """Q(v) from 0 V, exact for a capacitance linear between table points."""
-        return self._charge_from_first(code, v) - self._charge_from_first(code, 0.0)
+        return self._charge_from_first(code, v, falling) - self._charge_from_first(code, 0.0, falling)
 
-    def _charge_from_first(self, code, v):
+    def _charge_from_first(self, code, v, falling):
         knots = self.v_table
-        c = self.c_table[code]
+        c = self.table(falling)[code]
         v = np.asarray(v, dtype=float)
         q_knots = np.concatenate([[0.0], np.cumsum(np.diff(knots) * (c[1:] + c[:-1]) / 2)])
         slope = np.diff(c) / np.diff(knots)
@@ -167,7 +182,10 @@ class RangeError(ValueError):
 
 @dataclass
 class _Charge:
-    """e(u) on one uniform u grid for every code, and u(v) to keep v across a code change."""
+    """e(u) on one uniform u grid for every code and edge, and u(v) to keep v across a change.
+
+    Rows run over the codes of the rising edge, then those of the falling edge.
+    """
     c_ref: np.ndarray
     e_flat: np.ndarray
     de_flat: np.ndarray
@@ -175,8 +193,15 @@ class _Charge:
     u_of_v: np.ndarray
     linear: bool
 
-    def offset(self, code):
-        return code * self.count - U_LOW / U_STEP
+    @property
+    def codes(self):
+        return self.c_ref.size
+
+    def row(self, code, falling):
+        return code + self.codes * np.asarray(falling, dtype=np.intp)
+
+    def offset(self, code, falling):
+        return self.row(code, falling) * self.count - U_LOW / U_STEP
 
     def residual(self, u, offset, out):
         position = u * (1.0 / U_STEP)
@@ -187,12 +212,13 @@ class _Charge:
         out += self.e_flat[index]
         return out
 
-    def u_at(self, v, code):
+    def u_at(self, v, code, falling):
         position = np.clip((v - V_LOW) / V_STEP, 0.0, self.u_of_v.shape[1] - 1.000001)
         index = position.astype(np.intp)
         fraction = position - index
-        row = self.u_of_v[code, index]
-        return row + fraction * (self.u_of_v[code, index + 1] - row)
+        row = self.row(code, falling)
+        u_below = self.u_of_v[row, index]
+        return u_below + fraction * (self.u_of_v[row, index + 1] - u_below)
 
 
 def _charge_tables(stage):
@@ -200,10 +226,11 @@ def _charge_tables(stage):
     v_grid = np.arange(V_LOW, V_HIGH + V_STEP / 2, V_STEP)
     c_ref = np.array([stage.c_secant(code) for code in range(stage.codes)])
     e_rows, u_rows = [], []
-    for code in range(stage.codes):
-        charge = stage.charge(code, v_grid)
+    for falling, code in [(falling, code) for falling in (False, True) for code in range(stage.codes)]:
+        charge = stage.charge(code, v_grid, falling)
         if np.any(np.diff(charge) <= 0):
-            raise ValueError(f"sw charge of code {code} does not rise with voltage")
+            edge = "falling" if falling else "rising"
+            raise ValueError(f"sw charge of code {code}, {edge} edge, does not rise with voltage")
         u_of_v = charge / c_ref[code]
         v_of_u = np.interp(u_grid, u_of_v, v_grid)
         e_rows.append(v_of_u - u_grid)
@@ -290,14 +317,17 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
     # idle state: switch off, no coil current, C0 charged to vdd
     vdd = stage.vdd
     w = np.zeros((6, count))
-    w[1] = charge.u_at(np.full(count, vdd), code)
+    falling = np.zeros(count, dtype=bool)
+    w[1] = charge.u_at(np.full(count, vdd), code, falling)
     w[3] = vdd
     w[4] = vdd
-    offset = charge.offset(code)
+    offset = charge.offset(code, falling)
     e_now = charge.residual(w[1], offset, np.empty(count))
     e_last = e_now.copy()
     v = w[1] + e_now
     v_last = v.copy()
+    v_before = v.copy()
+    turned = np.empty(count, dtype=bool)
     matrix_off, matrix_on = select(code)
     x_next = np.empty((4, count))
 
@@ -364,9 +394,22 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         if charge.linear:
             v[:] = w[1]
         else:
+            v_before[:] = v
             e_last, e_now = e_now, e_last
             charge.residual(w[1], offset, out=e_now)
             np.add(w[1], e_now, out=v)
+
+            # edge turned: same v on the other curve
+            np.less(v, v_before, out=turned)
+            np.not_equal(turned, falling, out=turned)
+            if turned.any():
+                lanes = np.flatnonzero(turned)
+                falling[lanes] = ~falling[lanes]
+                w[1, lanes] = charge.u_at(v[lanes], code[lanes], falling[lanes])
+                offset = charge.offset(code, falling)
+                charge.residual(w[1], offset, out=e_now)
+                e_last[lanes] = e_now[lanes]
+                np.add(w[1], e_now, out=v)
 
         # peaks and averages
         np.maximum(peak, v, out=peak)
@@ -407,8 +450,8 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
                 if changed.size:
                     # the bank changes over a gate edge, so v carries across
                     code = stepped
-                    w[1, changed] = charge.u_at(v[changed], code[changed])
-                    offset = charge.offset(code)
+                    w[1, changed] = charge.u_at(v[changed], code[changed], falling[changed])
+                    offset = charge.offset(code, falling)
                     charge.residual(w[1], offset, out=e_now)
                     e_last[:] = e_now
                     matrix_off, matrix_on = select(code)

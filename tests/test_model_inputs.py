@@ -60,8 +60,19 @@ def test_capacitance_rows_follow_the_code():
     assert stage.charge(3, 2.0) == pytest.approx(2.7e-12 * (1.5 * 2.0 - 0.025 * 4.0))
 
 
-#------------------------------------------------------------------
-# missing and garbled input
+def test_falling_rows_reach_the_stage():
+    def change(blocks):
+        blocks["sw_cap"]["c_fall_f"] = [[(2.3 + 0.1 * code) * 1e-12 for _ in blocks["sw_cap"]["v"]]
+                                        for code in range(16)]
+    stage, _ = corners.model(_edited(change))
+    assert stage.capacitance(3, 1.0, falling=True) == pytest.approx(2.6e-12)
+    assert stage.capacitance(3, 1.0) == pytest.approx(corners.model(STUB)[0].capacitance(3, 1.0))
+
+
+def test_without_falling_rows_both_edges_take_the_rising_rows():
+    stage, _ = corners.model(STUB)
+    assert (stage.c_fall == stage.c_table).all()
+
 #------------------------------------------------------------------
 def test_missing_file(tmp_path):
     with pytest.raises(BlocksError, match="no block figures at"):
@@ -87,6 +98,9 @@ def test_file_that_is_not_json(tmp_path):
     (lambda b: b["sw_cap"].update(v=b["sw_cap"]["v"][::-1]), "rising"),
     (lambda b: b["sw_cap"].update(v=b["sw_cap"]["v"][:10], c_f=[row[:10] for row in b["sw_cap"]["c_f"]]),
      "cover 0 to 5.0 V"),
+    (lambda b: b["sw_cap"].update(c_fall_f=b["sw_cap"]["c_f"][:15]), "shape of sw_cap.c_f"),
+    (lambda b: b["sw_cap"].update(c_fall_f=[[c * 1e12 for c in row] for row in b["sw_cap"]["c_f"]]),
+     "c_fall_f must be in farads"),
     (lambda b: b["detector"].update(v_th_hi=0.85), "above v_th_lo"),
     (lambda b: b["detector"].update(slope=1.0), "trip point"),
     (lambda b: b.update(corner=None), "corner name"),

@@ -98,6 +98,37 @@ def test_bent_capacitance_changes_the_peak():
 
 
 #------------------------------------------------------------------
+# edge direction
+#------------------------------------------------------------------
+def _falling_without_mid(stage):
+    """The bent stage with the falling edge at the flat top of its rising curve."""
+    flat = stage.c_table[:, -1:]
+    return Stage(vdd=stage.vdd, r_on=stage.r_on, v_table=stage.v_table, c_table=stage.c_table,
+                 c_fall=np.repeat(flat, stage.v_table.size, axis=1))
+
+
+def test_same_curve_both_ways_changes_nothing():
+    stage = _bent_stage()
+    both = Stage(vdd=stage.vdd, r_on=stage.r_on, v_table=stage.v_table, c_table=stage.c_table,
+                 c_fall=stage.c_table.copy())
+    first = simulate(VSWR10 + MATCHED, stage, fixed_code=[0, 9], t_end=700e-9)
+    second = simulate(VSWR10 + MATCHED, both, fixed_code=[0, 9], t_end=700e-9)
+    assert np.allclose(second.settled_peak, first.settled_peak, rtol=1e-9)
+    assert np.allclose(second.turn_on_v, first.turn_on_v, rtol=0, atol=1e-9)
+
+
+def test_falling_curve_sets_the_falling_edge_only():
+    # The first crest is a rising edge and moves only through the fall from
+    # vdd to ground during the first on half-period.
+    stage = _bent_stage()
+    one_way = simulate(VSWR10, stage, fixed_code=0, t_end=700e-9)
+    two_way = simulate(VSWR10, _falling_without_mid(stage), fixed_code=0, t_end=700e-9)
+    assert two_way.first_crest[0] == pytest.approx(one_way.first_crest[0], rel=0.005)
+    assert two_way.settled_peak[0] > one_way.settled_peak[0] + 0.05
+
+
+
+#------------------------------------------------------------------
 # search loop
 #------------------------------------------------------------------
 # a loop five times faster than the core's, for the long walks

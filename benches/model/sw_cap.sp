@@ -1,4 +1,4 @@
-model sw_cap: incremental switch-node capacitance at every bank code
+model sw_cap: incremental switch-node capacitance at every bank code, rising and falling
 *------------------------------------------------------------------
 * sw_cap.sp  sw capacitance against voltage, switch off
 *------------------------------------------------------------------
@@ -17,12 +17,16 @@ model sw_cap: incremental switch-node capacitance at every bank code
 * rate the cascode gate follows sw through its gate resistance and mid reaches
 * 1.55 V at tt, as in the stage; at 0.5 V/ns it stops at 1.2 V, with 8 pF at
 * 0.5 V and 2.7 pF at 1.5 V in place of 6.1 and 6.0 pF here.
+* sw then falls from the top at the same rate, as after a crest. mid keeps
+* its charge on the way down until sw is below about 1 V, so the falling
+* edge sees 2.4 pF at 1.5 V against 6.0 pF rising (tt, code 0).
 .param slew  = 18.7e9
 .param start = -0.3
 .param top   = 5.75
 .param ramp  = {(top - start) / slew}
 .csparam slew      = {slew}
 .csparam ramp      = {ramp}
+.csparam span      = {2 * ramp}
 .csparam vdd_cs    = {vdd}
 .csparam grid_step = $GRID_STEP
 .csparam grid_last = $GRID_LAST
@@ -41,7 +45,7 @@ Vc2    code2    0    0
 Vc1    code1    0    0
 Vc0    code0    0    0
 Vreset reset    0    0                              $ detector acquiring
-Vsw    sw       0    pwl(0 {start} {ramp} {top})
+Vsw    sw       0    pwl(0 {start} {ramp} {top} {2 * ramp} {start})
 
 *------------------------------------------------------------------
 * load
@@ -74,7 +78,7 @@ dowhile code < 16
   alter vc2 dc = b2 * vdd_cs
   alter vc1 dc = b1 * vdd_cs
   alter vc0 dc = b0 * vdd_cs
-  tran 5p $&ramp 0 5p
+  tran 5p $&span 0 5p
   set c = "$&code"
 
 * bank gates as the shifters hold them
@@ -89,19 +93,27 @@ dowhile code < 16
   echo "bank_g1_v_{$c} = $&m_g1"
   echo "bank_g0_v_{$c} = $&m_g0"
 
-* capacitance on the grid
+* capacitance on the grid, rising then falling
   let into_sw = -i(vsw)
   let k = 0
   dowhile k <= grid_last
     let volts = k * grid_step
-    let m_current = -1
-    meas tran m_current find into_sw when v(sw)=$&volts
     set n = "$&k"
-    if m_current > 0
-      let cap = m_current / slew
+    let m_rise = -1
+    meas tran m_rise find into_sw when v(sw)=$&volts rise=1
+    if m_rise > 0
+      let cap = m_rise / slew
       echo "c_{$c}_{$n}_f = $&cap"
     else
       echo "c_{$c}_{$n}_f = nan"
+    end
+    let m_fall = 1
+    meas tran m_fall find into_sw when v(sw)=$&volts fall=1
+    if m_fall < 0
+      let cap = -m_fall / slew
+      echo "c_fall_{$c}_{$n}_f = $&cap"
+    else
+      echo "c_fall_{$c}_{$n}_f = nan"
     end
     let k = k + 1
   end

@@ -12,21 +12,19 @@ model sw_cap: incremental switch-node capacitance at every bank code, rising and
 * parameters
 *------------------------------------------------------------------
 .include $SIGNOFF_HEADER
-* sw rises as fast as a 5.6 V class-E crest, a quarter period from the trough.
-* The rate matters below 2.5 V, where the cascode still charges mid. At this
-* rate the cascode gate follows sw through its gate resistance and mid reaches
-* 1.55 V at tt, as in the stage; at 0.5 V/ns it stops at 1.2 V, with 8 pF at
-* 0.5 V and 2.7 pF at 1.5 V in place of 6.1 and 6.0 pF here.
-* sw then falls from the top at the same rate, as after a crest. mid keeps
-* its charge on the way down until sw is below about 1 V, so the falling
-* edge sees 2.4 pF at 1.5 V against 6.0 pF rising (tt, code 0).
-.param slew  = 18.7e9
-.param start = -0.3
-.param top   = 5.75
-.param ramp  = {(top - start) / slew}
+* sw runs through one sine period, trough to crest and back, with the slew
+* of a 5.6 V class-E crest at its middle. The edge starts slowly at the
+* trough as in the stage, and the rate matters below 2.5 V, where the cascode
+* still charges mid. mid keeps its charge on the way down until sw is below
+* about 1 V, so the falling edge sees 2.2 pF at 1.5 V against 5.4 pF rising
+* (ff_hot, code 0). The capacitance is the current into sw over the slope of
+* sw at each grid voltage.
+.param slew   = 18.7e9
+.param start  = -0.3
+.param top    = 5.75
+.param period = {3.14159265 * (top - start) / slew}
 .csparam slew      = {slew}
-.csparam ramp      = {ramp}
-.csparam span      = {2 * ramp}
+.csparam period    = {period}
 .csparam vdd_cs    = {vdd}
 .csparam grid_step = $GRID_STEP
 .csparam grid_last = $GRID_LAST
@@ -45,7 +43,7 @@ Vc2    code2    0    0
 Vc1    code1    0    0
 Vc0    code0    0    0
 Vreset reset    0    0                              $ detector acquiring
-Vsw    sw       0    pwl(0 {start} {ramp} {top} {2 * ramp} {start})
+Vsw    sw       0    sin({(top + start) / 2} {(top - start) / 2} {1 / period} 0 0 -90)
 
 *------------------------------------------------------------------
 * load
@@ -78,7 +76,7 @@ dowhile code < 16
   alter vc2 dc = b2 * vdd_cs
   alter vc1 dc = b1 * vdd_cs
   alter vc0 dc = b0 * vdd_cs
-  tran 5p $&span 0 5p
+  tran 5p $&period 0 5p
   set c = "$&code"
 
 * bank gates as the shifters hold them
@@ -95,22 +93,25 @@ dowhile code < 16
 
 * capacitance on the grid, rising then falling
   let into_sw = -i(vsw)
+  let rate = deriv(v(sw))
   let k = 0
   dowhile k <= grid_last
     let volts = k * grid_step
     set n = "$&k"
     let m_rise = -1
     meas tran m_rise find into_sw when v(sw)=$&volts rise=1
+    meas tran m_rate_rise find rate when v(sw)=$&volts rise=1
     if m_rise > 0
-      let cap = m_rise / slew
+      let cap = m_rise / m_rate_rise
       echo "c_{$c}_{$n}_f = $&cap"
     else
       echo "c_{$c}_{$n}_f = nan"
     end
     let m_fall = 1
     meas tran m_fall find into_sw when v(sw)=$&volts fall=1
+    meas tran m_rate_fall find rate when v(sw)=$&volts fall=1
     if m_fall < 0
-      let cap = -m_fall / slew
+      let cap = m_fall / m_rate_fall
       echo "c_fall_{$c}_{$n}_f = $&cap"
     else
       echo "c_fall_{$c}_{$n}_f = nan"

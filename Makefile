@@ -68,10 +68,11 @@ build/layout/pa_stage.gds: layout/pa_stage.tcl
 	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# committed load files
+# committed load files; the VSWR 10:1 phases come from the model on the block
+# figures in loads/blocks, which are copies of the model bench's blocks.json
 loads: setup
 	$(PYTHON) -m model.loads nominal -o loads/nominal.spice
-	$(PYTHON) -m model.loads vswr10 -o loads/vswr10.spice
+	$(PYTHON) -m model.loads vswr10 -o loads/vswr10.spice --blocks $(sort $(wildcard loads/blocks/*.json))
 
 # whole core at tt into the nominal load
 typ: build

@@ -31,8 +31,9 @@ into the hold every RF period and the strobe falls at any phase of the
 carrier. In reset the hold is bled harder instead of emptied, so it tracks
 just under its settled level. Both thresholds come from an rppd ladder on
 vref through replica paths of the same shift and follower. The ladder taps
-sit at 0.765 and 0.819 of vref, which places the thresholds at 4.4 V and
-4.7 V at sw after the detector's filtered crest-to-DC difference.
+sit at 0.814 and 0.868 of vref, which places the thresholds at 4.4 V and
+4.7 V at sw for the mean of the two crest shapes of today's stage. The
+reading depends on the crest's width (section 7).
 
 2 Pins
 ------

@@ -149,10 +149,43 @@ through a 4 ns filter, is bled harder in reset instead of emptied (the lift
 is left alone), the lift divider is 150 fF to 570 fF, the follower is
 half as wide, and the thresholds and the reading gain are re-centred. The
 detector bench strobes on and between crests and reads within 0.115 V at
-every corner. In the core the reading is still 0.25 V high at a settled
+every corner. In the core the reading was still 0.25 V high at a settled
 3.26 V crest and up to 0.6 V high during the start-up ramp at 2.6 V,
 because the core's crest at the nominal load is broader than the bench's
-broad crest. Not fixed (listed in signoff/pending).
+broad crest.
+
+**Reading follows the crest width.** The monitor was driven with the switch
+node recorded in whole-core runs (nominal at tt and ss_hot, VSWR 10:1 at
+ff_hot), and it gave the same readings as in the core to a few millivolts.
+The tap and the lift follow the crest exactly (tap 0.1976 of sw, lift 0.771 V
+above the tap at every code), but the follower's drop at the crest grows as
+the crest narrows. The bank starts at code 15, where the crest is broadest
+(about 310 ps above 80 % at ss_hot), and the crest narrows to about 195 ps
+at code 0. The follower delivers its charge in weak inversion near the
+crest, so its V_GS moves by about nVt ln of the width ratio, 40 to 60 mV at
+the gate. Through the 1:4 divider that is 0.25 to 0.35 V at sw, which is the
+spread of the reading over the ramp (0.35 V at ss_hot, 0.33 V at tt, 0.25 V
+at VSWR 10:1, ff_hot). Less bleed (1 uA and 0.5 uA), a follower of 4 um or
+48 um and a 0.6 pF hold were replayed at ss_hot. The best spread was 0.30 V.
+A larger gain from sw to the follower's gate would shrink the spread, but
+the ladder is fed from the 1.0 V reference, and its 4.7 V tap would then
+need more than 1.0 V, so the 1:4 divider is the largest it can take.
+
+The detector bench's crest table had also aged. It came from an earlier
+power stage (27.7 and 31.7 V/ns), while today's stage gives 19.2 V/ns at the
+nominal load and 15.7 V/ns at VSWR 10:1 (code 7, tt). With the regenerated
+table the bench read 0.15 to 0.42 V high at every corner and made 4 to 5
+wrong decisions. The ladder taps moved from 0.765 and 0.819 vref to 0.814
+and 0.868 vref, which centres the bench's two shapes. The bench then read
+within 0.095 to 0.130 V at the five corners with no wrong decision, but
+0.169 V at mean plus three sigma of ten mismatch samples at tt, because
+the two shapes alone differ by 0.13 to 0.18 V. In the core the worst
+reading fell from 0.60 to 0.32 V (nominal, ss_hot) and from 0.40 to 0.28 V
+(VSWR 10:1, ff_hot), and the loop now holds the true peak at VSWR 10:1 at
+4.76 V (ff_hot) rather than 4.26 V. These figures come from signoff sim of
+the detector, nominal and vswr10 benches. The reading rows of the core and
+the detector's mismatch row stand in signoff/pending, the former as out of
+reach after three attempts.
 
 **Replica current raised with the follower's density.** Raising the replica
 followers' current 2.25 times to match the narrower detector follower
@@ -208,8 +241,10 @@ Restoring inverters and MOS gate capacitors brought the spread to 1.3x.
 rf_in starts. The bank is full (code 15) and the load is the high-impedance
 phase of 10 deg, where the model predicts only 4.82 V. The feed coil charges
 from zero for a whole half period, and the model's stage figures (first-cut
-on-resistance and capacitance) understate that crest. Not fixed yet, so
-vswr10_peak stays in signoff/pending with this figure as its first attempt.
+on-resistance and capacitance) understate that crest. The bank unit grew
+from 135 fF to 200 fF, so code 15 holds more capacitance when the feed coil
+dumps its first half period, and the first crest now reads at most 4.80 V
+(make first-crest, ff_cold).
 
 **Detector reads low on the mismatched waveform.** At tt the loop removed a
 step at code 8 with a true cycle peak of 4.76 V, and then held code 7 at
@@ -217,7 +252,9 @@ step at code 8 with a true cycle peak of 4.76 V, and then held code 7 at
 peak of 4.99 V at tt is the crest after that step. The detector bench
 drives a half-sine hump, on which the reading is within 0.04 V, so the
 replica scaling fits that shape and not the sharper crest of a mismatched
-class-E drain. Not fixed yet; it is listed in signoff/pending.
+class-E drain. The detector bench moved to recorded class-E crests, and
+the reading's dependence on the crest's width is described under
+"Reading follows the crest width".
 
 **Whole-core run too slow.** The first vswr10 deck took 3 ms a time point
 with 350 points per RF period, so 3.3 us would have needed about an hour.

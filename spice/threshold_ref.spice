@@ -4,12 +4,13 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-* The taps sit at 0.765 and 0.819 vref, where the replicas meet the detector's output,
+* The taps sit at 0.814 and 0.868 vref, where the replicas meet the detector's output,
 * which lies below the crest by the filtered hold's mean and the follower's drop at crest
-* current. Trim them here, not in the replicas.
-XRlt    vref  thi   vss  rppd  w=1u    l=46.540u b=0                 $ 9.05 of 50 parts, 66 kohm for 15 uA
+* current. That drop grows as the crest narrows, so the taps are centred on the two
+* shapes of the crest table. Trim them here, not in the replicas.
+XRlt    vref  thi   vss  rppd  w=1u    l=33.970u b=0                 $ 6.62 of 50 parts, 66 kohm for 15 uA
 XRlm    thi   tlo   vss  rppd  w=1u    l=13.692u b=0                 $ 2.70 of 50 parts, the 0.3 V between thresholds
-XRlb    tlo   vss   vss  rppd  w=1u    l=197.59u b=0                 $ 38.25 of 50 parts, lengths include the heads
+XRlb    tlo   vss   vss  rppd  w=1u    l=210.16u b=0                 $ 40.68 of 50 parts, lengths include the heads
 
 * limited rail
 XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ one drop keeps vlim under 3.0 V on the bleed alone

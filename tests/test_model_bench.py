@@ -61,7 +61,7 @@ def test_bench_prints_every_figure_and_saves_the_sweep(quick, monkeypatch, tmp_p
                  "worst_phase_peak_v", "committed_phase_deg", "worst_phase_differs",
                  "vswr10_settled_code", "held_peak_v", "model_held_peak_v", "peak_error_pct"):
         assert np.isfinite(figures[name]), name
-    assert figures["committed_phase_deg"] == 90
+    assert figures["committed_phase_deg"] == loads.committed_phase(bench.VSWR10_LOADS, "tt")
     assert figures["held_peak_v"] == TRANSISTOR_PEAK
     assert figures["peak_error_pct"] == pytest.approx(
         100 * abs(figures["model_held_peak_v"] - TRANSISTOR_PEAK) / TRANSISTOR_PEAK, rel=1e-4)

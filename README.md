@@ -96,7 +96,7 @@ Two commands set up and run everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make typ` | installs the Python packages, builds the logic and the drawn stage, and runs the whole core at tt into the nominal load |
-| `make check` | the project's tests (load generator, class-E model, netlist writer, crest interpolation, finger merge, stress measures) |
+| `make check` | the project's tests (load generator, class-E model and its inputs, block-run parsing, netlist writer, crest interpolation, finger merge, stress measures) |
 
 Further targets:
 
@@ -105,10 +105,10 @@ Further targets:
 | `make loadpull CORNER=ss_hot GAMMA=0.82 PHASE=135` | the whole core from power-on at that antenna and corner: peak, settle time, final code, Pout and efficiency |
 | `make loads` | regenerates loads/nominal.spice and loads/vswr10.spice with the model's worst phase at each corner |
 | `make extract` | draws pa_stage, writes build/extracted/pa_stage.spice and its merged form, and prints signoff's DRC, LVS and wiring capacitance |
-| `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at |Gamma| 0.818: the first crest and peak of each |
+| `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at a reflection of 0.818: the first crest and peak of each |
 | `make converge BENCH=vswr10 CORNER=ff_cold UNTIL=1.2u` | that whole-core bench from power-on to UNTIL with its own solver settings and at reltol 1e-4 with a 5 ps step, side by side |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, passives against transistors) |
-| `make model-sweep CORNER=ff_cold` | not built yet (listed in signoff/pending) |
+| `make model-sweep CORNER=ff_cold` | the model bench at that corner (block runs of the switch, bank, detector and comparators, then the numpy model from power-on over reflections of 0 to 0.9 at 36 phases), and its contours of peak, settled code and efficiency on Smith charts in build/model_sweep/ff_cold.png |
 | `make logic-bench`, `make logic-reset` | the search RTL's self-checking bench and reset test in Icarus |
 | `bash flow/run_flow.sh` | the search logic through the stock OpenROAD flow, timed at the slow and fast corners |
 
@@ -142,7 +142,7 @@ The files are laid out as below.
 | rtl/ | clesta_search.sv and its d_cosim wrapper |
 | benches/ | the sign-off decks (nominal, vswr10, detector, current, stage), their control includes, block benches and logic benches |
 | loads/ | generated antenna loads, written by model/loads.py |
-| model/ | the numpy class-E model and the load generator |
+| model/ | the numpy class-E model, its block runs (model/blocks.py with the decks in benches/model), the model bench and the load generator |
 | flow/ | synthesis scripts, the stock-flow settings and the timing script |
 | tools/ | the netlist writer for the kit cells, crest interpolation, finger merge, stress measures, crest shapes and the datasheet plots |
 | doc/ | datasheet, design review and design failures |

@@ -145,12 +145,20 @@ Other, by difference                 1.58
 5 Curves
 --------
 
-The model's peak from power-on at VSWR 10:1 over the antenna phase is shown
-below for each corner, with the loop on. It still uses first-cut stage
-figures of the earlier 135 fF bank, and each corner's load in
-loads/vswr10.spice sits at the highest point of that corner's curve.
+The model bench's sweep at ff_cold is shown below on Smith charts: the peak
+from power-on with the loop on, the settled code and the settled drain
+efficiency over |Gamma| 0 to 0.9 at 36 phases. The model takes the switch's
+on-resistance, the switch node's capacitance against voltage on rising and
+falling edges at every code, the detector's gain, offset and droop and the
+comparators' offset and noise (an estimate from .noise) from block runs at
+the same corner. The 5.0 V contour, where there is one, is drawn in red.
 
-.. image:: plots/model_peak_vs_phase.png
+.. image:: plots/model_sweep_ff_cold.png
+
+The switch node at the end of the nominal and vswr10 runs at tt is shown
+below, over the last three RF periods.
+
+.. image:: plots/sw_waveforms_tt.png
 
 The vswr10 bench at tt of the run in section 4 is shown below cycle by
 cycle. The bank starts full, steps down while the reading is below 4.4 V and
@@ -241,10 +249,14 @@ sg13_lv drain peak at ff_cold (V)   1.3507       1.3500       +0.7 mV
 -------------
 
 A stopped clk freezes the code, because the specification asks for no
-clock monitor. Detector errors are untrimmed. In the whole core the reading
-is 0.27 to 0.60 V high, so the loop protects the switch with margin but
-settles below its threshold into a mismatch. At ff_cold and |Gamma| 0.818
-at 120 deg the sg13_lv drain reaches 1.49 to 1.53 V at codes 8 to 12 (a
-block bench outside CI), a phase that the vswr10 bench does not run. The
-model bench, the loop sweep and the model's agreement are not built yet.
-signoff/pending lists each with its reason.
+clock monitor. Detector errors are untrimmed. The detector's reading depends
+on the crest's width: the bank starts at code 15, where the crest is
+broadest, and the reading there is up to 0.32 V high, while at code 0 into
+a mismatched load it is up to 0.43 V low, so the loop may hold the true peak
+up to about 4.8 V. The detector bench, on the two crest shapes of today's
+stage, reads within 0.13 V, but 0.17 V at mean plus three sigma with
+mismatch. At ff_cold and |Gamma| 0.818 at 120 deg the sg13_lv drain
+reaches 1.49 to 1.53 V at codes 8 to 12 (a block bench outside CI). The
+comparator noise in the model is an estimate from .noise, because ngspice
+has no periodic noise analysis. signoff/pending lists each open item with
+its reason.

@@ -192,8 +192,9 @@ described in the datasheet, section 4.
      - detector bench, error_broad_v and error_sharp_v at every corner;
        core_reading_nominal and core_reading_vswr10, every control cycle in
        the whole core, where the case still holds in another form: the
-       core's crest at the nominal load is broader than the bench's, and
-       the reading is still high (pending)
+       reading follows the crest's width as the code changes (up to 0.32 V
+       high at code 15, 0.28 V low at code 0 into VSWR 10:1), which stands
+       in signoff/pending as out of reach after three attempts
    * - C2
      - The first crest at ff_cold, code 15, phase 10 deg, reached 5.30 V.
      - serious

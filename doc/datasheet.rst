@@ -76,19 +76,23 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the third run of ``.ci/run`` on a clean clone
-on 2026-12-22 (commit d0713fd, with the filtered detector hold and the
-faster comparator), at the five
-locked corners (tt; ss_hot, ss,
-1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff, 1.26 V, -40 C;
-ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The nominal and
-vswr10 rows are from the whole core, with pa_stage as its extraction
-(capacitance only, parallel fingers merged) and the other blocks as
-schematics with junction areas and estimated wire loads. The stage rows
-are from the drawn pa_stage alone (clesta_stage), the detector rows from
-the schematic detector bench. Each VSWR 10:1 load sits at the model's worst
-phase for its own corner. The last column gives the specification's limit,
-or for the stress rows the device rating or the plan's budget.
+The figures below come from the commit a38696d at the five locked corners
+(tt; ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff,
+1.26 V, -40 C; ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The
+nominal, detector and vswr10 rows at tt, ss_hot and ss_cold are from the
+fourth run of ``.ci/run`` on a clean clone. The vswr10 rows at ff_cold and
+ff_hot are from ``signoff sim signoff/clesta.toml vswr10`` at those corners
+on the same circuits and loads, and the model rows from ``signoff sim
+signoff/clesta.toml model`` at each corner. The nominal and vswr10 rows are
+from the whole core, with pa_stage as its extraction (capacitance only,
+parallel fingers merged) and the other blocks as schematics with junction
+areas and estimated wire loads. The stage rows are from the drawn pa_stage
+alone (clesta_stage) in the third run, the detector rows from the schematic
+detector bench, and the model rows from the numpy model on block runs of
+the same corner. Each VSWR 10:1 load sits at the model's worst phase for
+its own corner (80, 100, 110, 10 and 130 deg). The last column gives the
+specification's limit, or for the stress rows the device rating or the
+plan's budget.
 
 ======================================== ========= ========= ========= ========= ========= ========
 Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
@@ -97,29 +101,32 @@ Output power, 50 ohm (dBm)               12.61     11.49     12.26     13.50    
 Drain efficiency, 50 ohm (%)             52.8      48.3      54.3      56.0      50.2      45 min
 Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
 Peak from power-on, 50 ohm (V)           3.97      3.47      3.74      4.46      4.18      5.0 max
-Peak from power-on, VSWR 10:1 (V)        4.39      4.24      4.39      4.75      4.46      5.0 max
-Settling, VSWR 10:1 (us)                 1.55      2.05      1.95      1.55      1.65      3.0 max
-Final code, VSWR 10:1                    5         0         1         5         4
-Settled peak, VSWR 10:1 (V)              4.34      4.22      4.37      4.27      4.26
-sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.30      1.34      1.35      1.34      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)        2.54      2.36      2.50      3.00      2.69      3.3
-Worst sg13_hv gate voltage (V)           2.77      2.69      2.50      3.00      3.08      3.3
-Off bank switch drain-gate (V)           2.35      2.29      2.39      2.32      2.34      3.0
+Peak from power-on, VSWR 10:1 (V)        4.80      4.13      4.56      4.75      4.45      5.0 max
+Settling, VSWR 10:1 (us)                 1.95      2.05      2.05      1.85      2.05      3.0 max
+Final code, VSWR 10:1                    1         0         0         2         0
+Settled peak, VSWR 10:1 (V)              4.76      4.09      4.52      4.64      4.40
+sg13_lv drain peak, VSWR 10:1 (V)        1.43      1.30      1.40      1.38      1.48      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.95      2.24      2.66      3.00      2.64      3.3
+Worst sg13_hv gate voltage (V)           2.95      2.68      2.66      3.00      3.10      3.3
 Bank gate high level (V)                 2.67      2.55      2.39      2.82      2.98      3.0 max
 vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
-Detector error, bench, broad crest (V)   0.031     0.095     0.080     0.044     0.115     0.15 max
-Detector error, bench, sharp crest (V)   0.036     0.091     0.077     0.045     0.113     0.15 max
-Reading error in the core, 50 ohm (V)    0.47      0.60      0.47      0.37      0.48      0.15 max
-Reading error in the core, VSWR 10:1 (V) 0.27      0.38      0.34      0.34      0.40      0.15 max
-Hi / lo threshold at sw (V)              4.74/4.43 4.76/4.45 4.66/4.36 4.75/4.44 4.82/4.51
+Detector error, bench, broad crest (V)   0.095     0.105     0.082     0.139     0.130     0.15 max
+Detector error, bench, sharp crest (V)   0.081     0.111     0.125     0.054     0.084     0.15 max
+Reading error in the core, 50 ohm (V)    0.19      0.32      0.19      0.21      0.20      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.27      0.26      0.23      0.18      0.43      0.15 max
+Loop sweep peak, model (V)               4.52      3.96      4.36      4.85      4.53      5.0 max
+Model against transistors (%)            0.07      2.70      1.30      3.64      4.55      6 max
+Stretch: sweep to 0.9, model (V)         4.52      4.04      4.46      4.91      4.54      5.0 max
+Stretch: VSWR 3:1 loss, model (points)   0.78      1.06      0.37      0.63      1.42      6 max
 ======================================== ========= ========= ========= ========= ========= ========
 
 The settled peak is the true peak of the last control cycle. Over ten
-fixed-seed mismatch samples at tt the detector's error is 0.106 V at mean
-plus three sigma, and no decision is wrong. The monitor and logic draw
-154.8 uA at tt (current bench), of which the logic draws 3.4 uA. The
-highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
-and ff_hot, and a crest of the loop's last steps elsewhere.
+fixed-seed mismatch samples at tt the detector's error is 0.169 V at mean
+plus three sigma (``signoff sim signoff/clesta.toml detector --corner tt``),
+which misses the 0.15 V limit, and no decision is wrong. The monitor and
+logic current is given in the README's results table. The highest crest at
+VSWR 10:1 is the first one after rf_in starts at ff_cold, and a crest of
+the loop's last steps elsewhere.
 
 The loss budget of the power block (driver, bias, extracted stage and
 shifters) into 50 ohm at ss_hot, code 0, is given below. It comes from one
@@ -161,9 +168,9 @@ below, over the last three RF periods.
 .. image:: plots/sw_waveforms_tt.png
 
 The vswr10 bench at tt of the run in section 4 is shown below cycle by
-cycle. The bank starts full, steps down while the reading is below 4.4 V and
-holds at code 5. Because the reading in the core is high, the loop holds
-the true peak near 4.34 V rather than between 4.4 and 4.7 V.
+cycle. The bank starts full and steps down while the reading is below 4.4 V.
+The reading at this load runs low, so the loop settles at code 1 with the
+true peak at 4.76 V.
 
 .. image:: plots/vswr10_tt_cycles.png
 

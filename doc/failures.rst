@@ -180,10 +180,12 @@ and 0.868 vref, which centres the bench's two shapes. The bench then read
 within 0.095 to 0.130 V at the five corners with no wrong decision, but
 0.169 V at mean plus three sigma of ten mismatch samples at tt, because
 the two shapes alone differ by 0.13 to 0.18 V. In the core the worst
-reading fell from 0.60 to 0.32 V (nominal, ss_hot) and from 0.40 to 0.28 V
-(VSWR 10:1, ff_hot), and the loop now holds the true peak at VSWR 10:1 at
-4.76 V (ff_hot) rather than 4.26 V. These figures come from signoff sim of
-the detector, nominal and vswr10 benches. The reading rows of the core and
+reading at the nominal load fell from 0.60 to 0.32 V (ss_hot), and now
+runs from 0.32 V high at code 15 to 0.02 V low when settled. At VSWR 10:1
+the reading now runs low, down to 0.43 V low at ff_hot at code 0, and the
+loop holds the true peak at up to 4.80 V (tt) rather than 4.26 to 4.34 V.
+These figures come from signoff sim of the detector, nominal and vswr10
+benches, the last with the loads at the model's new worst phases. The reading rows of the core and
 the detector's mismatch row stand in signoff/pending, the former as out of
 reach after three attempts.
 
@@ -282,3 +284,19 @@ multi-finger devices.
 **Comparison read as a redirect.** `let x = a > b` in ngspice's control
 language is an output redirect, which voided the first nominal run at its
 end. The decks use `gt`.
+
+5 Model
+-------
+
+**Settled peak 10 to 14 % low.** The first model bench took the switch
+node's capacitance from a rising ramp at 18.7 V/ns, and its settled peak at
+VSWR 10:1 was 10 to 14 % below the transistors held at the same code (tt
+4.149 against 4.606 V, ff_hot 3.916 against 4.447 V). On a rising edge the
+middle node still charges through the cascode, which adds about 3 pF near
+1.5 V, and the falling edge never gives that charge back until sw is below
+about 1 V. The model's sw was still at 1.5 V when the switch turned on,
+while the transistors' sw had rung down to 0 V. The sw_cap deck now drives
+one sine period from trough to crest and back and measures the capacitance
+on both crossings of each voltage, and the model keeps one charge curve for
+each edge direction. The error is now 0.07 to 4.5 % at the five corners
+(signoff sim of the model bench at each corner).

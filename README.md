@@ -4,8 +4,8 @@ Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
 SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
 supply and to keep its switch node at or below 5.0 V for any antenna up to
 VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
-12.67 dBm at tt and at least 11.54 dBm and 48.1 % at every corner, and holds
-the VSWR 10:1 peak to 4.79 V or less at the five locked corners (section 2).
+12.61 dBm at tt and at least 11.49 dBm and 48.3 % at every corner, and holds
+the VSWR 10:1 peak to 4.80 V or less at the five locked corners (section 2).
 A fixed-tuned class-E stage into such a mismatch sees its switch peak
 exceed five times VDD. Clesta instead lowers the relative resonance q of its
 switch network with a four-bit switched-capacitor bank, driven by a peak
@@ -43,51 +43,60 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from two runs of `.ci/run` on clean clones on
-2026-12-22 (commits 6f6ccf5 and 04af320, eight cores), whose `signoff run
-signoff/clesta.toml` simulated every bench at the five locked corners and
-gave the same figures. The
-whole-core benches hold the drawn pa_stage as its extraction (capacitance
-only, fingers merged) and every other block as a schematic with junction
-areas and estimated wire loads; the table calls this "core, stage
-extracted". The detector and current benches are schematic. The logic
-figures come from the RTL and its routed netlist.
+The figures below come from the fourth run of `.ci/run` on a clean clone
+with an empty HOME on 2026-12-22 (commit a38696d, eight cores), whose
+`signoff run signoff/clesta.toml` simulated every bench at the five locked
+corners. The whole-core benches hold the drawn pa_stage as its extraction
+(capacitance only, fingers merged) and every other block as a schematic
+with junction areas and estimated wire loads; the table calls this "core,
+stage extracted". The detector and current benches are schematic, and the
+model rows come from the numpy model on block runs of the same corner. The
+logic figures come from the RTL and its routed netlist.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Output power, nominal load | 11 dBm min | 11.49 dBm (13.50 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
 | Drain efficiency, nominal load | 45 % min | 48.3 % (56.0 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
-| Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
+| Drain efficiency of the drawn stage alone | 45 % min | 48.2 % (third run, stage unchanged) | ss_hot | extracted, stage bench (clesta_stage) | met |
 | Peak from power-on, nominal load | 5.0 V max | 4.46 V | ff_cold | core, stage extracted, nominal bench | met |
-| Peak from power-on, VSWR 10:1 | 5.0 V max | 4.75 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.39 V | tt | core, stage extracted, vswr10 bench | met |
-| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot | core, stage extracted, vswr10 bench | met |
-| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.40 V | tt | core, stage extracted, vswr10 bench | met |
-| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.115 V | ff_hot | schematic, detector bench | met |
-| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.106 V | tt | schematic, detector bench | met |
+| Peak from power-on, VSWR 10:1 at the model's worst phase | 5.0 V max | 4.80 V (4.75 V first crest at ff_cold) | tt | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.80 V | tt | core, stage extracted, vswr10 bench | met |
+| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot, ss_cold, ff_hot | core, stage extracted, vswr10 bench | met |
+| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.48 V | ff_hot | core, stage extracted, vswr10 bench | met, 23 mV margin, not yet shown converged |
+| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.139 V | ff_cold | schematic, detector bench | met |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.169 V (signoff sim, tt) | tt | schematic, detector bench | missed, pending |
 | Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
-| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.60 V nominal, 0.40 V VSWR 10:1 | ss_hot, ff_hot | core, stage extracted | missed, pending |
-| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
-| Monitor and logic current | 300 uA max | 154.8 uA | tt | schematic, current bench | met |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.43 V VSWR 10:1, 0.32 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
+| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.10 V | ff_hot | core, stage extracted, both benches | met |
+| Monitor and logic current | 300 uA max | 154.8 uA (third run) | tt | schematic, current bench | met |
+| Loop sweep, reflections 0 to 0.82 at 36 phases | 5.0 V max | 4.85 V | ff_cold | model on block runs | met |
+| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 4.55 % | ff_hot | model and core blocks held at the model's code | met |
+| Stretch: loop sweep to a reflection of 0.9 | 5.0 V max | 4.91 V | ff_cold | model on block runs | printed |
+| Stretch: VSWR 3:1 efficiency below the best fixed code | 6 points max | 1.42 points | ff_hot | model on block runs | printed |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
-| Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
+| Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns (third run) | slow and fast Liberty | routed netlist, stock flow | met |
 | Routing violations | 0 | 0 | | stock flow | met |
-| DRC, LVS of pa_stage | 0 errors, match | 0, 38 devices and 8 ports match | | Magic layout, kit's KLayout deck, netgen | met |
-| Loop sweep, model agreement | | not measured | | model bench not built | pending |
+| DRC, LVS of pa_stage | 0 errors, match | 0, match | | Magic layout, kit's KLayout deck, netgen | met |
 
-The table is from the third full .ci/run on a clean clone with an empty
-HOME (commit d0713fd, with the filtered detector hold and the faster
-comparator). Its logic, DRC and LVS figures equal those of the second run
-(commit 04af320), whose LVS report gave the device and port counts. The
-third run ended SIGNOFF OPEN on clesta, with only the model rows and the
-two in-core reading rows unmet and pending, and SIGNOFF PASS on
-clesta_stage, in 236 CPU-minutes (235.2 and 0.7). In the core the reading
-is 0.27 to 0.60 V high (the core's crest at the nominal load is broader
-than the detector bench's), so the loop holds its peak below the 4.4 V
-threshold, on the safe side for the switch. signoff/pending carries the
-case and the CPU budget, which is still over the 180 CPU-minutes that a
-two-core machine can spend.
+The nominal, detector and vswr10 figures at tt, ss_hot and ss_cold come from
+the fourth run. That run had not finished its vswr10 runs at ff_cold and
+ff_hot, its model bench and its faults when these tables were written, so
+those vswr10 figures come from `signoff sim signoff/clesta.toml vswr10` at
+ff_cold and ff_hot, the model figures from `signoff sim signoff/clesta.toml
+model` at each corner, and the mismatch figure from `signoff sim
+signoff/clesta.toml detector --corner tt`, all on the circuits and loads of
+commit a38696d. The stage, current, logic, DRC and LVS figures are from the
+third run (commit d0713fd), whose blocks they hold are unchanged.
+
+The detector bench now drives the crest shapes of today's stage, and its
+ladder taps are centred on them. In the core the reading still depends on
+the crest's width as the bank code changes, from 0.32 V high at code 15 to
+0.43 V low at code 0 into VSWR 10:1, which stands in signoff/pending as out
+of reach after three attempts, together with the detector's mismatch row
+and the CPU budget. The whole-core runs each cost 20 to 45 CPU-minutes in
+the fourth run, so the CPU budget of 180 minutes is further off than the
+236 CPU-minutes of the third run.
 
 ## 3 Use
 
@@ -128,7 +137,7 @@ signed off. Every row and part that is not met or not built yet is listed in
 signoff/pending, which CI prints.
 
 The tools used are ngspice 45 with d_cosim and Verilator, Yosys, OpenROAD,
-Magic, netgen and KLayout, Python 3.11 with NumPy, SciPy and scikit-rf, and
+Magic, netgen and KLayout, Python 3.11 with NumPy, SciPy, scikit-rf and Matplotlib, and
 the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 ## 5 Files
@@ -140,8 +149,8 @@ The files are laid out as below.
 | spice/ | one subcircuit a block, and the cores clesta_power, clesta_monitor and clesta_core |
 | layout/ | the Magic script of pa_stage and its plot script |
 | rtl/ | clesta_search.sv and its d_cosim wrapper |
-| benches/ | the sign-off decks (nominal, vswr10, detector, current, stage), their control includes, block benches and logic benches |
-| loads/ | generated antenna loads, written by model/loads.py |
+| benches/ | the sign-off decks (nominal, vswr10, detector, current, stage), their control includes, the crest table, the model bench's block decks, block benches and logic benches |
+| loads/ | generated antenna loads, written by model/loads.py from the block figures in loads/blocks (copies of the model bench's blocks.json) |
 | model/ | the numpy class-E model, its block runs (model/blocks.py with the decks in benches/model), the model bench and the load generator |
 | flow/ | synthesis scripts, the stock-flow settings and the timing script |
 | tools/ | the netlist writer for the kit cells, crest interpolation, finger merge, stress measures, crest shapes and the datasheet plots |

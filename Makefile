@@ -17,7 +17,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth hv layout merged loads typ loadpull converge first-crest crossings model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv layout merged core loads typ loadpull converge first-crest crossings model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -29,7 +29,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: setup cosim synth hv layout merged
+build: setup cosim synth hv layout merged core
 
 # sg13_hv stress measures of the whole-core benches, from the netlists
 hv: build/hv/hv_stress.ctl
@@ -178,6 +178,14 @@ merged: build/extracted/pa_stage_merged.spice
 build/extracted/pa_stage_merged.spice: build/layout/pa_stage.gds spice/pa_stage.spice tools/merge_fingers.py
 	$(SIGNOFF) extract -D merged= $(STAGE) pa_stage
 	$(PYTHON) tools/merge_fingers.py build/extracted/pa_stage.spice $@
+
+# the whole core as the whole-core benches simulate it: schematic blocks
+# around the drawn stage's extraction
+core: build/core/clesta_core.spice
+
+build/core/clesta_core.spice: tools/core_netlist.py build/extracted/pa_stage_merged.spice $(wildcard spice/*.spice)
+	$(PYTHON) tools/core_netlist.py spice build/extracted/pa_stage_merged.spice \
+	    $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
 # extracted pa_stage, then its DRC, LVS and wiring figures
 extract: layout merged

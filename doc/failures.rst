@@ -281,6 +281,21 @@ of the stage as a device, 535 in all, against 6 in the schematic. The
 benches simulate the extraction with parallel fingers merged into
 multi-finger devices.
 
+**Whole core simulated with the schematic stage.** Once pa_stage was drawn,
+the whole-core benches were meant to simulate its extraction, but their
+cells files (build/signoff/clesta/spec/nominal/*/cells.spice of the .ci/run
+of commit a38696d) held the schematic's devices. signoff puts a drawn
+cell's extraction in place of its schematic only for the cells that a deck
+instantiates itself, and the decks instantiate clesta_core, whose netlist
+it takes from the schematic hierarchy. The extraction matters: at ff_hot,
+code 1 and the VSWR 10:1 load of 130 deg, the model bench's held_peak deck
+reads a settled peak of 4.32 V with the schematic stage and 4.13 V with
+the extraction, and the extraction's wiring on the middle node (0.72 pF to
+ground, 0.14 pF to sw) makes 0.14 V of that difference. tools/core_netlist.py
+(make core) now writes the core's netlist with the extraction in place of
+the schematic stage, and the configuration gives it to signoff as
+clesta_core's netlist.
+
 **Comparison read as a redirect.** `let x = a > b` in ngspice's control
 language is an output redirect, which voided the first nominal run at its
 end. The decks use `gt`.

@@ -128,7 +128,7 @@ logic current is given in the README's results table. The highest crest at
 VSWR 10:1 is the first one after rf_in starts at ff_cold, and a crest of
 the loop's last steps elsewhere.
 
-The loss budget of the power block (driver, bias, extracted stage and
+The loss budget of the power block (driver, bias, schematic stage and
 shifters) into 50 ohm at ss_hot, code 0, is given below. It comes from one
 run of the power_loss block bench (``signoff sim
 benches/blocks/crossings.toml power_loss --corner ss_hot``), which gives
@@ -175,9 +175,12 @@ true peak at 4.76 V.
 .. image:: plots/vswr10_tt_cycles.png
 
 The first crest from rest at code 15 is given below for 12 phases at
-|Gamma| 0.818 (``make first-crest``, driver, bias, extracted stage and
+|Gamma| 0.818 (``make first-crest``, driver, bias, schematic stage and
 shifters with the board parts, one run at each corner). At every phase the
-first crest is the highest of the run.
+first crest is the highest of the run. The block decks of this section
+instantiate clesta_power, under which signoff simulates the schematic
+stage, and were not rerun on the extraction, which read 0.19 V lower at
+VSWR 10:1 in one held run (Design failures, section 4).
 
 ========== ========= ========= ============ ============
 Phase      ff_cold   ff_hot    ff_cold mid  ff_hot mid
@@ -208,7 +211,7 @@ switch's 400 fingers lie under the middle-node plate.
 -------------------------------
 
 Each block's shortest bench was run once outside CI at the crossings that
-the ranges allow (``make crossings``, schematic blocks, extracted stage).
+the ranges allow (``make crossings``, schematic blocks and stage).
 Every block works at every crossing. The table below gives the figures
 nearest their bounds.
 

@@ -34,8 +34,10 @@ build: setup cosim synth hv layout merged core
 # sg13_hv stress measures of the whole-core benches, from the netlists
 hv: build/hv/hv_stress.ctl
 
+# The benches simulate the core from its flat netlist (make core), so the
+# nets are named as there.
 build/hv/hv_stress.ctl: tools/hv_stress.py benches/core_board.inc $(wildcard spice/*.spice)
-	$(PYTHON) tools/hv_stress.py benches/core_board.inc spice build/hv
+	$(PYTHON) tools/hv_stress.py --flat benches/core_board.inc spice build/hv
 
 # search RTL as a d_cosim library
 cosim: build/cosim/clesta_search.so

@@ -4,7 +4,8 @@
 * Included in a whole-core bench's control block after its tran, with
 * read_cycles set to the number of whole 100 ns cycles in the run. The
 * reading is taken at the end of each acquisition window and held against
-* the true sw peak of the same window.
+* the true sw peak of the same window. The core is simulated from its flat
+* netlist (make core), where the monitor's net vdet is xmonitor_vdet.
 .include $ROOT/benches/reading_gain.ctl
 let read_worst = -1
 let read_count = 0
@@ -16,8 +17,8 @@ dowhile read_cycle < read_cycles
   let read_det = -1
   let read_lo = -1
   meas tran read_peak max v(sw) from=$&t_from to=$&t_at
-  meas tran read_det find v(xcore.xmonitor.vdet) at=$&t_at
-  meas tran read_lo find v(xcore.xmonitor.vth_lo) at=$&t_at
+  meas tran read_det find v(xcore.xmonitor_vdet) at=$&t_at
+  meas tran read_lo find v(xcore.xmonitor_vth_lo) at=$&t_at
   if read_peak < 0 or read_det < 0 or read_lo < 0
     echo "reading measure failed in cycle $&read_cycle"
     quit 1

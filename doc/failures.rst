@@ -294,7 +294,11 @@ the extraction, and the extraction's wiring on the middle node (0.72 pF to
 ground, 0.14 pF to sw) makes 0.14 V of that difference. tools/core_netlist.py
 (make core) now writes the core's netlist with the extraction in place of
 the schematic stage, and the configuration gives it to signoff as
-clesta_core's netlist.
+clesta_core's netlist. The first runs on it (signoff sim nominal at each
+corner) stopped at their measures with "no such vector
+xcore.xpower_xstage_mid": signoff names the inner nets of a cell that it
+simulates from a netlist as those of a flat extraction. The core netlist is
+now flat, and the included measure files name their nets the same way.
 
 **Comparison read as a redirect.** `let x = a > b` in ngspice's control
 language is an output redirect, which voided the first nominal run at its

@@ -23,15 +23,18 @@ def names(text):
 
 def test_drawn_leaf_comes_from_its_extraction(tmp_path):
     text = build(tmp_path)
-    assert "Cw0 sw vss 1e-15" in text
-    assert "XMsch" not in text
-    assert names(text).count("pa_stage") == 1
+    assert "Cxpower_xstage_w0 a vss 1e-15" in text
+    assert "xmsch" not in text.lower()
 
 
-def test_only_the_cores_hierarchy_is_written(tmp_path):
-    found = names(build(tmp_path))
-    assert found[0] == "clesta_core"
-    assert sorted(found) == ["clesta_core", "clesta_power", "pa_stage", "sg13g2_buf_1"]
+def test_the_core_is_flat_around_kit_cells(tmp_path):
+    text = build(tmp_path)
+    assert names(text) == ["clesta_core", "sg13g2_buf_1"]
+    # inner nets and devices carry their instance path, as in an extraction
+    assert "Xxpower_xstage_1 a b vss vss sg13_lv_nmos" in text
+    assert "Xxpower_rload a vss vss rppd w=1u l=10u b=0" in text
+    assert "Xbuf b a vss vss sg13g2_buf_1" in text
+    assert "unused" not in text and "XMu" not in text
 
 
 def test_generated_file_says_so(tmp_path):

@@ -53,3 +53,10 @@ def test_a_missing_top_or_folder_fails(tmp_path):
         hv_stress.main([str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "nokit_cell"])
     with pytest.raises(SystemExit):
         hv_stress.main([str(CASE / "top.inc"), str(tmp_path / "none"), str(tmp_path), "--top", "top_cell"])
+
+
+def test_flat_names_follow_a_flat_netlist(tmp_path):
+    hv_stress.main(["--flat", str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "top_cell"])
+    save = (tmp_path / "hv_save.ctl").read_text()
+    assert "v(xcore.mid)" in save
+    assert hv_stress.flat("xcore.xpower.xstage.mid") == "xcore.xpower_xstage_mid"

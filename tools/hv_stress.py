@@ -9,7 +9,10 @@ the bench's Xcore line is found with the nets it sees in the bench, and
 two files are written: a save list, and the measures that print each
 device's worst gate voltage (|VGS| or |VGD|) and |VDS| over the run.
 
-    python3 tools/hv_stress.py benches/core_board.inc spice build/hv
+    python3 tools/hv_stress.py --flat benches/core_board.inc spice build/hv
+
+With --flat the nets are named as in a flat netlist of the core, where the
+net n of instance x1 of instance x2 of Xcore is xcore.x2_x1_n.
 """
 import argparse
 import re
@@ -104,6 +107,12 @@ def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
+def flat(net):
+    """xcore.x1.x2.n as the net x1_x2_n of a flat core netlist: xcore.x1_x2_n."""
+    top, dot, inner = net.partition(".")
+    return top + dot + inner.replace(".", "_")
+
+
 def tag(path):
     return re.sub(r"[^a-z0-9]+", "_", path.split(".", 1)[-1])
 
@@ -141,11 +150,15 @@ def main(argv=None):
     parser.add_argument("spice_folder")
     parser.add_argument("output_folder")
     parser.add_argument("--top", default="clesta_core")
+    parser.add_argument("--flat", action="store_true",
+                        help="name the nets as in a flat netlist of the top cell (xcore.x1_x2_n)")
     args = parser.parse_args(argv)
     try:
         cells = read_subcircuits(args.spice_folder)
         name, nets = top_instance(args.bench_include, args.top)
         devices = hv_devices(cells, args.top, name.lower(), nets)
+        if args.flat:
+            devices = [(path, [flat(net) for net in nets]) for path, nets in devices]
     except (NetlistError, OSError) as error:
         sys.exit(f"hv_stress: {error}")
     if not devices:

@@ -76,57 +76,62 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the commit a38696d at the five locked corners
+The figures below come from the fifth run of ``.ci/run`` on a clean clone
+with an empty HOME (commit d7ad1b9, 2026-12-23), at the five locked corners
 (tt; ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff,
 1.26 V, -40 C; ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The
-nominal, detector and vswr10 rows at tt, ss_hot and ss_cold are from the
-fourth run of ``.ci/run`` on a clean clone. The vswr10 rows at ff_cold and
-ff_hot are from ``signoff sim signoff/clesta.toml vswr10`` at those corners
-on the same circuits and loads, and the model rows from ``signoff sim
-signoff/clesta.toml model`` at each corner. The nominal and vswr10 rows are
-from the whole core, with pa_stage as its extraction (capacitance only,
+nominal and vswr10 rows are from the whole core, simulated from its flat
+netlist (``make core``) with pa_stage as its extraction (capacitance only,
 parallel fingers merged) and the other blocks as schematics with junction
 areas and estimated wire loads. The stage rows are from the drawn pa_stage
-alone (clesta_stage) in the third run, the detector rows from the schematic
+alone (clesta_stage) in the same run, the detector rows from the schematic
 detector bench, and the model rows from the numpy model on block runs of
-the same corner. Each VSWR 10:1 load sits at the model's worst phase for
-its own corner (80, 100, 110, 10 and 130 deg). The last column gives the
-specification's limit, or for the stress rows the device rating or the
-plan's budget.
+the same corner, which hold the extracted stage. Each VSWR 10:1 load sits
+at the model's worst phase for its own corner (80, 100, 110, 10 and
+130 deg). The last column gives the specification's limit, or for the
+stress rows the device rating or the plan's budget.
 
 ======================================== ========= ========= ========= ========= ========= ========
 Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
 ======================================== ========= ========= ========= ========= ========= ========
-Output power, 50 ohm (dBm)               12.61     11.49     12.26     13.50     12.80     11 min
-Drain efficiency, 50 ohm (%)             52.8      48.3      54.3      56.0      50.2      45 min
+Output power, 50 ohm (dBm)               12.45     11.36     12.09     13.35     12.67     11 min
+Drain efficiency, 50 ohm (%)             53.1      48.2      54.2      56.4      50.9      45 min
 Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
-Peak from power-on, 50 ohm (V)           3.97      3.47      3.74      4.46      4.18      5.0 max
-Peak from power-on, VSWR 10:1 (V)        4.80      4.13      4.56      4.75      4.45      5.0 max
-Settling, VSWR 10:1 (us)                 1.95      2.05      2.05      1.85      2.05      3.0 max
-Final code, VSWR 10:1                    1         0         0         2         0
-Settled peak, VSWR 10:1 (V)              4.76      4.09      4.52      4.64      4.40
-sg13_lv drain peak, VSWR 10:1 (V)        1.43      1.30      1.40      1.38      1.48      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)        2.95      2.24      2.66      3.00      2.64      3.3
-Worst sg13_hv gate voltage (V)           2.95      2.68      2.66      3.00      3.10      3.3
-Bank gate high level (V)                 2.67      2.55      2.39      2.82      2.98      3.0 max
+Peak from power-on, 50 ohm (V)           3.93      3.44      3.70      4.40      4.13      5.0 max
+Peak from power-on, VSWR 10:1 (V)        4.61      3.95      4.31      4.68      4.25      5.0 max
+Settling, VSWR 10:1 (us)                 2.05      2.05      2.05      2.05      2.05      3.0 max
+Final code, VSWR 10:1                    0         0         0         0         0
+Settled peak, VSWR 10:1 (V)              4.60      3.92      4.29      4.57      4.21
+sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.27      1.35      1.38      1.42      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.77      2.07      2.41      2.93      2.44      3.3
+Worst sg13_hv gate voltage (V)           2.78      2.66      2.48      2.93      3.08      3.3
+Bank gate high level (V)                 2.68      2.56      2.40      2.82      2.99      3.0 max
 vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
 Detector error, bench, broad crest (V)   0.095     0.105     0.082     0.139     0.130     0.15 max
 Detector error, bench, sharp crest (V)   0.081     0.111     0.125     0.054     0.084     0.15 max
-Reading error in the core, 50 ohm (V)    0.19      0.32      0.19      0.21      0.20      0.15 max
-Reading error in the core, VSWR 10:1 (V) 0.27      0.26      0.23      0.18      0.43      0.15 max
+Reading error in the core, 50 ohm (V)    0.21      0.33      0.20      0.14      0.23      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.23      0.20      0.18      0.16      0.36      0.15 max
 Loop sweep peak, model (V)               4.52      3.96      4.36      4.85      4.53      5.0 max
-Model against transistors (%)            0.07      2.70      1.30      3.64      4.55      6 max
+Model against transistors (%)            0.26      1.02      1.42      3.64      7.57      6 max
 Stretch: sweep to 0.9, model (V)         4.52      4.04      4.46      4.91      4.54      5.0 max
 Stretch: VSWR 3:1 loss, model (points)   0.78      1.06      0.37      0.63      1.42      6 max
 ======================================== ========= ========= ========= ========= ========= ========
 
 The settled peak is the true peak of the last control cycle. Over ten
 fixed-seed mismatch samples at tt the detector's error is 0.169 V at mean
-plus three sigma (``signoff sim signoff/clesta.toml detector --corner tt``),
-which misses the 0.15 V limit, and no decision is wrong. The monitor and
-logic current is given in the README's results table. The highest crest at
-VSWR 10:1 is the first one after rf_in starts at ff_cold, and a crest of
-the loop's last steps elsewhere.
+plus three sigma, which misses the 0.15 V limit, and no decision is wrong.
+The monitor and logic current is given in the README's results table. The
+highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
+(4.68 V at 501 ns), and a crest of the loop's last steps elsewhere. At
+every corner the loop steps down to code 0. The model's settled peak at
+ff_hot is 7.6 % above the transistors held at its code, which misses the
+6 % limit (signoff/pending).
+
+The fourth run (commit a38696d) simulated the whole core with the
+schematic stage (Design failures, section 4). Against it, the extraction
+lowers the VSWR 10:1 peak by 0.07 to 0.25 V (4.80 to 4.61 V at tt) and the
+output power by 0.13 to 0.17 dB, and leaves the efficiency within 0.7
+points.
 
 The loss budget of the power block (driver, bias, schematic stage and
 shifters) into 50 ohm at ss_hot, code 0, is given below. It comes from one
@@ -169,8 +174,8 @@ below, over the last three RF periods.
 
 The vswr10 bench at tt of the run in section 4 is shown below cycle by
 cycle. The bank starts full and steps down while the reading is below 4.4 V.
-The reading at this load runs low, so the loop settles at code 1 with the
-true peak at 4.76 V.
+The reading at this load runs low, so the loop steps down to code 0, where
+the true peak settles at 4.60 V.
 
 .. image:: plots/vswr10_tt_cycles.png
 
@@ -241,10 +246,13 @@ loop holds the crest well below that.
 The whole-core benches run trapezoidal integration at reltol 1e-4 and a
 20 ps step, and interpolate each crest (tools/crest.py). The vswr10 bench
 was run once more at tt and ff_cold from power-on to 3.3 us at a 5 ps step,
-with the detector and comparator before their last change (commit 04af320)
-with ngspice's own trtol (the fine half of ``make converge``, 855,000 and
-873,000 time points, 65 and 67 CPU-minutes). The table below holds its
-crests against the CI run of that commit.
+with the detector and comparator before their last change and the
+schematic stage (commit 04af320), with ngspice's own trtol (the fine half
+of ``make converge``, 855,000 and 873,000 time points, 65 and 67
+CPU-minutes). The table below holds its crests against the CI run of that
+commit. The study was not repeated on the extracted stage; the closest
+figure of section 4 to its limit, the sg13_lv drain peak of 1.42 V at
+ff_hot, lies 77 mV under it.
 
 =================================== ============ ============ ==========
 Figure                              CI 04af320   5 ps run     Difference

@@ -252,8 +252,9 @@ described in the datasheet, section 4.
      - A 2000 um switch, a 1.45 pF mid capacitor, a faster driver and a
        cascode bias that tracks temperature. The loss budget at ss_hot is
        given in the datasheet, section 4.
-     - nominal at ss_hot (48.1 %, 11.54 dBm, schematic stage); stage
-       bench (clesta_stage, 48.2 %); power_loss at ss_hot
+     - nominal at ss_hot (48.2 %, 11.36 dBm, stage extracted, fifth
+       .ci/run, commit d7ad1b9); stage bench (clesta_stage); power_loss
+       at ss_hot (schematic stage)
    * - C9
      - 235 CPU-minutes for the first core's CI with four corners.
      - moderate

@@ -4,8 +4,8 @@ Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
 SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
 supply and to keep its switch node at or below 5.0 V for any antenna up to
 VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
-12.61 dBm at tt and at least 11.49 dBm and 48.3 % at every corner, and holds
-the VSWR 10:1 peak to 4.80 V or less at the five locked corners (section 2).
+12.45 dBm at tt and at least 11.36 dBm and 48.2 % at every corner, and holds
+the VSWR 10:1 peak to 4.68 V or less at the five locked corners (section 2).
 A fixed-tuned class-E stage into such a mismatch sees its switch peak
 exceed five times VDD. Clesta instead lowers the relative resonance q of its
 switch network with a four-bit switched-capacitor bank, driven by a peak
@@ -31,9 +31,13 @@ filter are board parts of Q 25, so they belong to the testbenches.
 ```
 
 The cascoded switch and the bank with its switches form one drawn cell,
-pa_stage, laid out by a Magic script (layout/pa_stage.tcl). Every bench that
-holds it simulates its extraction, with Magic's parallel gate fingers merged
-into multi-finger devices (tools/merge_fingers.py). The other blocks are
+pa_stage, laid out by a Magic script (layout/pa_stage.tcl). Its extraction
+is simulated with Magic's parallel gate fingers merged into multi-finger
+devices (tools/merge_fingers.py): by the stage bench and the model bench,
+which instantiate it, and by the whole-core benches, which simulate the
+core from a flat netlist that tools/core_netlist.py writes around it
+(`make core`). The block decks that instantiate clesta_power (first crest,
+crossings, loss budget) hold the schematic stage. The other blocks are
 simulated as schematics with junction areas and estimated wire loads.
 
 The search starts with the whole bank on (code 15) while rst_n is low. In
@@ -43,60 +47,58 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from the fourth run of `.ci/run` on a clean clone
-with an empty HOME on 2026-12-22 (commit a38696d, eight cores), whose
+The figures below come from the fifth run of `.ci/run` on a clean clone
+with an empty HOME (commit d7ad1b9, eight cores, 2026-12-22 and 23), whose
 `signoff run signoff/clesta.toml` simulated every bench at the five locked
-corners. The whole-core benches hold the drawn pa_stage as its extraction
-(capacitance only, fingers merged) and every other block as a schematic
-with junction areas and estimated wire loads; the table calls this "core,
-stage extracted". The detector and current benches are schematic, and the
-model rows come from the numpy model on block runs of the same corner. The
-logic figures come from the RTL and its routed netlist.
+corners and whose `signoff run signoff/clesta_stage.toml` judged the drawn
+stage. The whole-core benches simulate the core's flat netlist with the
+drawn pa_stage as its extraction (capacitance only, fingers merged) and
+every other block as a schematic with junction areas and estimated wire
+loads; the table calls this "core, stage extracted". The detector and
+current benches are schematic, and the model rows come from the numpy model
+on block runs of the same corner. The logic figures come from the RTL and
+its routed netlist.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power, nominal load | 11 dBm min | 11.49 dBm (13.50 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
-| Drain efficiency, nominal load | 45 % min | 48.3 % (56.0 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
-| Drain efficiency of the drawn stage alone | 45 % min | 48.2 % (third run, stage unchanged) | ss_hot | extracted, stage bench (clesta_stage) | met |
-| Peak from power-on, nominal load | 5.0 V max | 4.46 V | ff_cold | core, stage extracted, nominal bench | met |
-| Peak from power-on, VSWR 10:1 at the model's worst phase | 5.0 V max | 4.80 V (4.75 V first crest at ff_cold) | tt | core, stage extracted, vswr10 bench | met |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.80 V | tt | core, stage extracted, vswr10 bench | met |
-| Settling, VSWR 10:1 | 3 us max | 2.05 us | ss_hot, ss_cold, ff_hot | core, stage extracted, vswr10 bench | met |
-| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.48 V | ff_hot | core, stage extracted, vswr10 bench | met, 23 mV margin, not yet shown converged |
+| Output power, nominal load | 11 dBm min | 11.36 dBm (13.35 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency, nominal load | 45 % min | 48.2 % (56.4 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
+| Peak from power-on, nominal load | 5.0 V max | 4.40 V | ff_cold | core, stage extracted, nominal bench | met |
+| Peak from power-on, VSWR 10:1 at the model's worst phase | 5.0 V max | 4.68 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.61 V | tt | core, stage extracted, vswr10 bench | met |
+| Settling, VSWR 10:1 | 3 us max | 2.05 us | every corner | core, stage extracted, vswr10 bench | met |
+| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.42 V | ff_hot | core, stage extracted, vswr10 bench | met |
 | Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.139 V | ff_cold | schematic, detector bench | met |
-| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.169 V (signoff sim, tt) | tt | schematic, detector bench | missed, pending |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.169 V | tt | schematic, detector bench | missed, pending |
 | Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
-| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.43 V VSWR 10:1, 0.32 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
-| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.10 V | ff_hot | core, stage extracted, both benches | met |
-| Monitor and logic current | 300 uA max | 154.8 uA (third run) | tt | schematic, current bench | met |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.36 V VSWR 10:1, 0.33 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
+| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
+| Monitor and logic current | 300 uA max | 155.6 uA | tt | schematic, current bench | met |
 | Loop sweep, reflections 0 to 0.82 at 36 phases | 5.0 V max | 4.85 V | ff_cold | model on block runs | met |
-| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 4.55 % | ff_hot | model and core blocks held at the model's code | met |
+| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 7.57 % | ff_hot | model and extracted stage held at the model's code | missed, pending |
 | Stretch: loop sweep to a reflection of 0.9 | 5.0 V max | 4.91 V | ff_cold | model on block runs | printed |
 | Stretch: VSWR 3:1 efficiency below the best fixed code | 6 points max | 1.42 points | ff_hot | model on block runs | printed |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
-| Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns (third run) | slow and fast Liberty | routed netlist, stock flow | met |
+| Setup and hold slack, applied derate 5.00 % | 0 ns min | 29.07 ns and 0.18 ns | slow and fast Liberty | routed netlist, stock flow | met |
 | Routing violations | 0 | 0 | | stock flow | met |
 | DRC, LVS of pa_stage | 0 errors, match | 0, match | | Magic layout, kit's KLayout deck, netgen | met |
 
-The nominal, detector and vswr10 figures at tt, ss_hot and ss_cold come from
-the fourth run. That run had not finished its vswr10 runs at ff_cold and
-ff_hot, its model bench and its faults when these tables were written, so
-those vswr10 figures come from `signoff sim signoff/clesta.toml vswr10` at
-ff_cold and ff_hot, the model figures from `signoff sim signoff/clesta.toml
-model` at each corner, and the mismatch figure from `signoff sim
-signoff/clesta.toml detector --corner tt`, all on the circuits and loads of
-commit a38696d. The stage, current, logic, DRC and LVS figures are from the
-third run (commit d0713fd), whose blocks they hold are unchanged.
+The fourth run (commit a38696d) had simulated the whole core with the
+schematic stage, although this table then called it "stage extracted":
+signoff puts an extraction in place of a schematic only for the cells that a
+deck instantiates itself (Design failures, section 4). On the extraction the
+VSWR 10:1 peaks are 0.07 to 0.25 V lower and the output power 0.13 to
+0.17 dB lower.
 
-The detector bench now drives the crest shapes of today's stage, and its
-ladder taps are centred on them. In the core the reading still depends on
-the crest's width as the bank code changes, from 0.32 V high at code 15 to
-0.43 V low at code 0 into VSWR 10:1, which stands in signoff/pending as out
-of reach after three attempts, together with the detector's mismatch row
-and the CPU budget. The whole-core runs each cost 20 to 45 CPU-minutes in
-the fourth run, so the CPU budget of 180 minutes is further off than the
-236 CPU-minutes of the third run.
+In the core the detector's reading depends on the crest's width as the bank
+code changes, which stands in signoff/pending as out of reach after three
+attempts, together with the detector's mismatch row, the model's agreement
+at ff_hot and the CPU budget: the fifth run took 690 CPU-minutes over both
+signoff runs (eight cores, about two hours of wall time), against the
+budget's 180. Each whole-core run took 39 to 63 minutes on one core, eight
+at once.
 
 ## 3 Use
 
@@ -105,7 +107,7 @@ Two commands set up and run everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make typ` | installs the Python packages, builds the logic and the drawn stage, and runs the whole core at tt into the nominal load |
-| `make check` | the project's tests (load generator, class-E model and its inputs, block-run parsing, netlist writer, crest interpolation, finger merge, stress measures) |
+| `make check` | the project's tests (load generator, class-E model and its inputs, block-run parsing, netlist writer, core netlist, crest interpolation, finger merge, stress measures) |
 
 Further targets:
 
@@ -113,6 +115,7 @@ Further targets:
 |---|---|
 | `make loadpull CORNER=ss_hot GAMMA=0.82 PHASE=135` | the whole core from power-on at that antenna and corner: peak, settle time, final code, Pout and efficiency |
 | `make loads` | regenerates loads/nominal.spice and loads/vswr10.spice with the model's worst phase at each corner |
+| `make core` | writes build/core/clesta_core.spice, the flat core netlist that the whole-core benches simulate: schematic blocks around the drawn stage's merged extraction |
 | `make extract` | draws pa_stage, writes build/extracted/pa_stage.spice and its merged form, and prints signoff's DRC, LVS and wiring capacitance |
 | `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at a reflection of 0.818: the first crest and peak of each |
 | `make converge BENCH=vswr10 CORNER=ff_cold UNTIL=1.2u` | that whole-core bench from power-on to UNTIL with its own solver settings and at reltol 1e-4 with a 5 ps step, side by side |

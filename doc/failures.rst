@@ -320,13 +320,12 @@ on both crossings of each voltage, and the model keeps one charge curve for
 each edge direction. The error is now 0.07 to 4.5 % at the five corners
 (signoff sim of the model bench at each corner).
 
-**Settled peak 7.6 % high at ff_hot.** Once the loads moved ff_hot to
-130 deg, the model's settled peak at VSWR 10:1 read 4.45 V against 4.14 V
-for the extracted stage held at the same code (fourth and fifth .ci/run).
-By hand runs of the held_peak deck, the extraction's middle-node wiring
+**Settled peak 7.6 % high at ff_hot.** Once the loads moved ff_hot to 130
+deg, the model's settled peak at VSWR 10:1 read 4.45 V against 4.14 V for
+the extracted stage held at the same code (fourth and fifth .ci/run). In
+runs of the held_peak deck outside CI, the extraction's middle-node wiring
 (0.72 pF to ground, 0.14 pF to sw) makes most of the gap to the schematic
-stage, and sw rises there at up to 25 V/ns, against the 18.7 V/ns sine
-from which the model's charge curves come. A 25 V/ns sine met ff_hot
-(5.6 %) and missed ff_cold (6.2 %), so it was not kept. Not fixed yet: the
-row stands in signoff/pending, with charge curves at two slews as the next
-step.
+stage, and sw rises there at up to 25 V/ns, against the 18.7 V/ns sine from
+which the model's charge curves come. A 25 V/ns sine met ff_hot (5.6 %) and
+missed ff_cold (6.2 %), so it was not kept. Not fixed yet: the row stands
+in signoff/pending, with charge curves at two slews as the next step.

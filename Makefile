@@ -186,7 +186,7 @@ build/extracted/pa_stage_merged.spice: build/layout/pa_stage.gds spice/pa_stage.
 core: build/core/clesta_core.spice
 
 build/core/clesta_core.spice: tools/core_netlist.py build/extracted/pa_stage_merged.spice $(wildcard spice/*.spice)
-	$(PYTHON) tools/core_netlist.py spice build/extracted/pa_stage_merged.spice \
+	$(PYTHON) -m tools.core_netlist spice build/extracted/pa_stage_merged.spice \
 	    $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
 # extracted pa_stage, then its DRC, LVS and wiring figures

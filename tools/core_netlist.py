@@ -10,34 +10,24 @@ bank. It is flat as an extraction is: the net n of instance x1 of instance
 x2 is x2_x1_n, which is how signoff names the probes v(xcore.x2.x1.n) of a
 cell that it simulates from a netlist.
 
-usage: core_netlist.py SPICE_DIR STAGE_NETLIST KIT_CELLS OUT
+usage: python3 -m tools.core_netlist SPICE_DIR STAGE_NETLIST KIT_CELLS OUT
 """
-import re
 import sys
 from pathlib import Path
+
+from tools.hv_stress import NetlistError, logical_lines
 
 TOP = "clesta_core"
 DRAWN = "pa_stage"
 KIT_PREFIX = "sg13g2_"
-
-
-class NetlistError(Exception):
-    pass
+KIT_DEVICES = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 
 def subcircuits(text, source):
-    """{name: lines} of every .subckt in text, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    """{name: lines} of every .subckt in text, comments dropped, continuations joined."""
     found, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         key = words[0].lower()
         if key == ".subckt":
             if current is not None:
@@ -56,22 +46,9 @@ def subcircuits(text, source):
     return found
 
 
-def instances(body):
-    """Names of the subcircuits that the X lines of body instantiate."""
-    used = []
-    for line in body[1:-1]:
-        words = re.split(r"\s+", line.split("$")[0].strip())
-        if not words[0] or words[0][0].lower() != "x":
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        if plain:
-            used.append(plain[-1].lower())
-    return used
-
-
 def element(line):
-    """(name, nodes, the rest) of an X or C line of a subcircuit body."""
-    words = re.split(r"\s+", line.split("$")[0].strip())
+    """(name, nodes, the rest) of an X, C, R or L line of a subcircuit body."""
+    words = line.split()
     kind = words[0][0].lower()
     if kind == "x":
         plain = [index for index, word in enumerate(words) if index and "=" not in word]
@@ -86,13 +63,14 @@ def element(line):
     raise NetlistError(f"element of a kind this tool does not flatten: {line}")
 
 
-def flatten(name, bodies, kit, prefix, nets, out):
+def instances(body):
+    """Names of the subcircuits that the X lines of body instantiate."""
+    return [element(line)[2][0].lower() for line in body[1:-1] if line[0].lower() == "x"]
+
+
+def flatten(name, bodies, prefix, nets, out):
     """Lines of subcircuit name, its nets mapped by nets and its own named prefix_net."""
-    body = bodies[name]
-    ports = body[0].split()[2:]
-    for line in body[1:-1]:
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
+    for line in bodies[name][1:-1]:
         label, nodes, rest = element(line)
         mapped = [nets.get(node.lower(), node if node == "0" else prefix + node.lower()) for node in nodes]
         model = rest[0].lower()
@@ -100,13 +78,10 @@ def flatten(name, bodies, kit, prefix, nets, out):
             inner = bodies[model][0].split()[2:]
             if len(inner) != len(mapped):
                 raise NetlistError(f"{label} of {name} has {len(mapped)} nodes, {model} has {len(inner)} ports")
-            flatten(model, bodies, kit, f"{prefix}{label.lower()}_",
+            flatten(model, bodies, f"{prefix}{label.lower()}_",
                     dict(zip((port.lower() for port in inner), mapped)), out)
         else:
-            if label[0].lower() == "x" and model.startswith(KIT_PREFIX) and model not in kit:
-                raise NetlistError(f"no kit cell {model} for {label} of {name}")
             out.append(" ".join([label[0] + prefix + label[1:].lower(), *mapped, *rest]))
-    return ports
 
 
 def main(argv):
@@ -140,7 +115,7 @@ def main(argv):
                 body = own[name]
             elif name.startswith(KIT_PREFIX) and name in kit:
                 body = kit[name]
-            elif name.startswith("sg13_") or name in ("rppd", "rhigh", "rsil", "cap_cmim"):
+            elif name.startswith("sg13_") or name in KIT_DEVICES:
                 continue
             else:
                 raise NetlistError(f"no .subckt {name} in {spice_dir} or the kit's cells")
@@ -148,18 +123,15 @@ def main(argv):
             todo += instances(body)
         if DRAWN not in order:
             raise NetlistError(f"{TOP} does not hold {DRAWN}")
-    except (NetlistError, OSError) as error:
-        sys.exit(f"core_netlist: {error}")
-    bodies = {name: (drawn[DRAWN] if name == DRAWN else own.get(name) or kit[name]) for name in order}
-    try:
-        ports = bodies[TOP][0].split()[2:]
+        bodies = {name: (drawn[DRAWN] if name == DRAWN else own.get(name) or kit[name]) for name in order}
+        ports = [port.lower() for port in bodies[TOP][0].split()[2:]]
         lines = []
-        flatten(TOP, bodies, kit, "", {port.lower(): port.lower() for port in ports}, lines)
-    except NetlistError as error:
+        flatten(TOP, bodies, "", {port: port for port in ports}, lines)
+    except (NetlistError, OSError) as error:
         sys.exit(f"core_netlist: {error}")
     parts = [f"* {TOP}: schematic blocks of {spice_dir}/, {DRAWN} from {stage_file}, flattened",
              f"* generated by tools/core_netlist.py; do not edit", "",
-             f".subckt {TOP} " + " ".join(port.lower() for port in ports), *lines, f".ends {TOP}", ""]
+             f".subckt {TOP} " + " ".join(ports), *lines, f".ends {TOP}", ""]
     for name in order:
         if name.startswith(KIT_PREFIX):
             parts += kit[name] + [""]

@@ -300,6 +300,11 @@ xcore.xpower_xstage_mid": signoff names the inner nets of a cell that it
 simulates from a netlist as those of a flat extraction. The core netlist is
 now flat, and the included measure files name their nets the same way.
 
+**Out-of-reach records as sentences.** The fourth .ci/run reported the
+two in-core reading rows as errors: their out_of_reach key held three
+sentences, and signoff reads it as the paths of three record files. The
+records now stand in doc/attempts, one file for each attempt.
+
 **Comparison read as a redirect.** `let x = a > b` in ngspice's control
 language is an output redirect, which voided the first nominal run at its
 end. The decks use `gt`.

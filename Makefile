@@ -93,28 +93,28 @@ loadpull: build
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
 
-# crests of one whole-core bench from power-on to UNTIL (default: its own
-# stop time), with its own solver settings and at reltol 1e-4 with a 5 ps step
+# one whole-core bench with its own solver settings and at reltol 1e-4 with
+# a 5 ps step, side by side, every figure it prints
 BENCH ?= vswr10
-UNTIL ?=
+FINE_OPTIONS := method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+CONVERGE_RUN  = build/signoff/converge.sim.$(1)/spec/$(1)/$(CORNER)
 converge: build
 	@case "$(BENCH)" in vswr10|nominal) ;; *) echo "converge: BENCH is vswr10 or nominal" >&2; exit 2 ;; esac
 	rm -rf build/converge && mkdir -p build/converge
-	cp loads/$(BENCH).spice build/converge/load.spice
-	set -- $$(awk '/^tran /{print $$2, $$3, $$5}' benches/$(BENCH).sp); step=$$1; stop=$$2; maxstep=$$3; \
-	until="$(UNTIL)"; until=$${until:-$$stop}; \
-	options=$$(sed -n 's/^\.option //p' benches/$(BENCH).sp); \
-	sed -e "s#STOP#$$until#" -e "s#MAXSTEP#$$maxstep#" -e "s#STEP#$$step#" -e "s#OPTIONS#$$options#" \
-	    benches/converge.sp > build/converge/standard.sp; \
-	sed -e "s#STOP#$$until#" -e "s#MAXSTEP#5p#" -e "s#STEP#5p#" \
-	    -e "s#OPTIONS#method=trap reltol=1e-4 vntol=1e-4 abstol=1e-10 chgtol=1e-13#" benches/converge.sp \
-	    > build/converge/fine.sp
-	{ echo 'include = "$(CONFIG)"'; for run in standard fine; do \
-	    printf '[[bench]]\nname = "%s"\ndeck = "build/converge/%s.sp"\n' $$run $$run; \
-	    printf '%s\nminutes = 240\n' '$(CREST)'; done; } \
+	sed -e 's/^\.option .*/.option $(FINE_OPTIONS)/' -e 's/^tran [^ ]* \([^ ]*\) 0 [^ ]* uic$$/tran 5p \1 0 5p uic/' \
+	    benches/$(BENCH).sp > build/converge/fine.sp
+	@grep -q '^tran 5p .* 0 5p uic$$' build/converge/fine.sp && grep -q '^\.option $(FINE_OPTIONS)$$' build/converge/fine.sp \
+	    || { echo "converge: no .option or tran line to replace in benches/$(BENCH).sp" >&2; exit 1; }
+	{ echo 'include = "$(CONFIG)"'; \
+	  printf '[[bench]]\nname = "standard"\ndeck = "benches/$(BENCH).sp"\n%s\nminutes = 240\n' '$(CREST)'; \
+	  printf '[[bench]]\nname = "fine"\ndeck = "build/converge/fine.sp"\n%s\nminutes = 480\n' '$(CREST)'; } \
 	    > build/converge/converge.toml
-	$(SIGNOFF) sim build/converge/converge.toml standard --corner '$(CORNER)' & \
-	$(SIGNOFF) sim build/converge/converge.toml fine --corner '$(CORNER)'; status=$$?; wait $$! && exit $$status
+	$(SIGNOFF) sim build/converge/converge.toml standard --corner '$(CORNER)' > build/converge/standard.log 2>&1 & \
+	$(SIGNOFF) sim build/converge/converge.toml fine --corner '$(CORNER)' > build/converge/fine.log 2>&1; \
+	fine=$$?; wait $$!; standard=$$?; \
+	$(PYTHON) tools/converge_table.py $(call CONVERGE_RUN,standard) $(call CONVERGE_RUN,fine) \
+	    | tee build/converge/$(BENCH)_$(CORNER).txt; \
+	test $$standard -eq 0 -a $$fine -eq 0
 
 # first crests from rest at code 15, |Gamma| 0.818 at 12 phases; this target defaults to ff_cold
 FIRST_CREST_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330

@@ -33,9 +33,9 @@ save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpo
 + v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
 .include $ROOT/build/hv/hv_save.ctl
 save v(xcore.xmonitor.vdet) v(xcore.xmonitor.vth_lo)
-* The code settles by 2.05 us, but the run keeps its 2.4 us because the
-* level shifters' stress still rises after that (one drain-source 42 mV
-* higher at 2.4 us than at 2.2 us, tt).
+* The code settles by 2.05 us. The run goes on to 2.4 us for a power
+* window of two control cycles at the settled code, and the sg13_hv stress
+* of those two cycles is compared (hv_gate_rise_mv).
 tran 20p 2.4u 0 20p uic
 
 * settled power over 183 RF periods
@@ -101,7 +101,10 @@ echo "bank_vgs_v = $&bank_vgs_v"
 let read_cycles = 24
 .include $ROOT/benches/core_reading.ctl
 
-* sg13_hv stress
+* sg13_hv stress, and its rise over the last two control cycles
+let hv_last_to = 2.4e-6
+let hv_last_from = 2.3e-6
+let hv_prev_from = 2.2e-6
 .include $ROOT/build/hv/hv_stress.ctl
 .endc
 .end

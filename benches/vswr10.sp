@@ -33,13 +33,24 @@ save v(sw) v(ant) i(vant) v(vdd) i(vfeed) v(xcore.xpower.xstage.mid) v(xcore.xpo
 + v(xcore.xpower.xstage.n3) v(xcore.xpower.xstage.n2) v(xcore.xpower.xstage.n1) v(xcore.xpower.xstage.n0)
 .include $ROOT/build/hv/hv_save.ctl
 save v(xcore.xmonitor.vdet) v(xcore.xmonitor.vth_lo)
-tran 20p 3.3u 0 20p uic
 
-* settled power over 183 RF periods
+* run length
+* rst_n rises at 600 ns and the search moves at most one step a cycle, so
+* the walk from code 15 to 0 ends by 2.05 us. The run stops four cycles
+* later, and a settle time is printed only if the code held over those
+* four cycles, while the monitor saw the same settled switch node each
+* cycle. hv_gate_rise_mv shows whether anything still drifts.
+let cycles = 25
+let hold_cycles = 4
+let t_stop = cycles * 100e-9
+tran 20p $&t_stop 0 20p uic
+
+* settled power over the last 183 RF periods
+let t_power = t_stop - 200e-9
 let p_load = v(ant) * i(vant)
 let p_feed = v(vdd) * i(vfeed)
-meas tran pout_w avg p_load from=3.1u to=3.3u
-meas tran pdc_w avg p_feed from=3.1u to=3.3u
+meas tran pout_w avg p_load from=$&t_power to=$&t_stop
+meas tran pdc_w avg p_feed from=$&t_power to=$&t_stop
 let pout_dbm = 10 * log10(pout_w / 1e-3)
 let drain_eff_pct = 100 * pout_w / pdc_w
 
@@ -48,7 +59,7 @@ wrdata crest.txt v(sw) v(xcore.xpower.xstage.mid)
 meas tran peak_sampled_v max v(sw)
 meas tran lv_drain_sampled_v max v(xcore.xpower.xstage.mid)
 meas tran vcasc_at_rf_v find v(xcore.xpower.vcasc) at=500n
-meas tran vcasc_end_v find v(xcore.xpower.vcasc) at=3.3u
+meas tran vcasc_end_v find v(xcore.xpower.vcasc) at=$&t_stop
 let cascode_vgd = v(sw) - v(xcore.xpower.vcasc)
 let cascode_vgs = v(xcore.xpower.vcasc) - v(xcore.xpower.xstage.mid)
 meas tran cascode_vgd_v max cascode_vgd
@@ -91,25 +102,28 @@ if last0 > settle
   let settle = last0
 end
 let settle_us = settle * 1e6
+let t_hold = t_stop - hold_cycles * 100e-9
 
 * final code and alarm
-meas tran c3 find v(code3) at=3.29u
-meas tran c2 find v(code2) at=3.29u
-meas tran c1 find v(code1) at=3.29u
-meas tran c0 find v(code0) at=3.29u
-meas tran alarm_end find v(alarm) at=3.29u
+let t_final = t_stop - 10e-9
+meas tran c3 find v(code3) at=$&t_final
+meas tran c2 find v(code2) at=$&t_final
+meas tran c1 find v(code1) at=$&t_final
+meas tran c0 find v(code0) at=$&t_final
+meas tran alarm_end find v(alarm) at=$&t_final
 let final_code = 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
 let alarm_final = alarm_end gt 0.6
 
 * settled peak over the last control cycle
-meas tran settled_peak_v max v(sw) from=3.2u to=3.3u
+let t_last = t_stop - 100e-9
+meas tran settled_peak_v max v(sw) from=$&t_last to=$&t_stop
 
 * worst peak around a code update, and a trace of every cycle
 let step_peak = 0
-let cycle_peak = vector(33)
-let cycle_code = vector(33)
+let cycle_peak = vector(cycles)
+let cycle_code = vector(cycles)
 let cycle = 0
-dowhile cycle < 33
+dowhile cycle < cycles
   let t_from = cycle*100e-9 + 45e-9
   let t_to = cycle*100e-9 + 75e-9
   if cycle > 5
@@ -130,10 +144,26 @@ dowhile cycle < 33
   let cycle_code[cycle] = 8*(b3 gt 0.6) + 4*(b2 gt 0.6) + 2*(b1 gt 0.6) + (b0 gt 0.6)
   let cycle = cycle + 1
 end
+
+* The cycle table gets a plot of its own, with each cycle's start as its
+* scale. wrdata writes a vector against its plot's scale, so in the
+* transient plot every row past the last cycle would hold memory beyond
+* the vector's end.
+set run_plot = $curplot
+setplot new
+let cycle_start_s = 100e-9 * vector({$run_plot}.cycles)
+let cycle_peak = {$run_plot}.cycle_peak
+let cycle_code = {$run_plot}.cycle_code
+setscale cycle_start_s
 wrdata cycles.txt cycle_peak cycle_code
+setplot $run_plot
 
 echo "peak_sampled_v = $&peak_sampled_v"
-echo "settle_us = $&settle_us"
+if settle < t_hold
+  echo "settle_us = $&settle_us"
+else
+  echo "the code changed at $&settle_us us, within the last $&hold_cycles cycles, so no settle time is printed"
+end
 echo "lv_drain_sampled_v = $&lv_drain_sampled_v"
 echo "settled_peak_v = $&settled_peak_v"
 echo "final_code = $&final_code"
@@ -155,10 +185,13 @@ echo "bank_vgs1_v = $&bank_vgs1_v"
 echo "bank_vgs0_v = $&bank_vgs0_v"
 
 * reading error of every control cycle
-let read_cycles = 33
+let read_cycles = cycles
 .include $ROOT/benches/core_reading.ctl
 
-* sg13_hv stress
+* sg13_hv stress, and its rise over the last two control cycles
+let hv_last_to = t_stop
+let hv_last_from = t_stop - 100e-9
+let hv_prev_from = t_stop - 200e-9
 .include $ROOT/build/hv/hv_stress.ctl
 .endc
 .end

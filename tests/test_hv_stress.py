@@ -1,6 +1,8 @@
 #------------------------------------------------------------------
 # test_hv_stress.py  sg13_hv stress measure writer
 #------------------------------------------------------------------
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -60,3 +62,49 @@ def test_flat_names_follow_a_flat_netlist(tmp_path):
     save = (tmp_path / "hv_save.ctl").read_text()
     assert "v(xcore.mid)" in save
     assert hv_stress.flat("xcore.xpower.xstage.mid") == "xcore.xpower_xstage_mid"
+
+
+# gate of both devices on a, drain of xm1 on b, drain of xinner.xma on xcore.mid
+STRESS_DECK = """hv stress measures on known waveforms
+Va a 0 pwl({a})
+Vb b 0 0.2
+Vm xcore.mid 0 0
+.control
+tran 1n 300n
+{windows}
+.include {ctl}
+.endc
+.end
+"""
+WINDOWS = "let hv_prev_from = 100n\nlet hv_last_from = 200n\nlet hv_last_to = 300n"
+
+
+def run_stress(tmp_path, a, windows=WINDOWS):
+    hv_stress.main([str(CASE / "top.inc"), str(CASE / "spice"), str(tmp_path), "--top", "top_cell"])
+    deck = tmp_path / "deck.sp"
+    deck.write_text(STRESS_DECK.format(a=a, windows=windows, ctl=tmp_path / "hv_stress.ctl"))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    figures = dict(re.findall(r"^(hv_\w+_(?:v|mv)) = (\S+)$", run.stdout, re.M))
+    return run, {name: float(value) for name, value in figures.items()}
+
+
+def test_stress_of_known_waveforms(tmp_path):
+    run, figures = run_stress(tmp_path, "0 0 100n 1.0 200n 1.0 300n 1.05")
+    assert run.returncode == 0
+    assert figures["hv_gate_worst_v"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["hv_vds_xm1_v"] == pytest.approx(0.2, abs=1e-3)
+    # the gate rose 50 mV from the window before the last to the last
+    assert figures["hv_gate_rise_mv"] == pytest.approx(50, abs=1)
+
+
+def test_a_falling_stress_gives_no_rise(tmp_path):
+    run, figures = run_stress(tmp_path, "0 0 100n 1.05 200n 1.05 300n 1.0")
+    assert run.returncode == 0
+    assert figures["hv_gate_worst_v"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["hv_gate_rise_mv"] == pytest.approx(0, abs=1)
+
+
+def test_missing_windows_fail(tmp_path):
+    run, figures = run_stress(tmp_path, "0 0 300n 1.0", windows="")
+    assert run.returncode != 0
+    assert "stress window measure failed" in run.stdout and "hv_gate_rise_mv" not in figures

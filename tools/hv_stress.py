@@ -7,7 +7,11 @@
 The core's subcircuits are read from spice/, every sg13_hv instance under
 the bench's Xcore line is found with the nets it sees in the bench, and
 two files are written: a save list, and the measures that print each
-device's worst gate voltage (|VGS| or |VGD|) and |VDS| over the run.
+device's worst gate voltage (|VGS| or |VGD|) and |VDS| over the run. They
+also print how far the worst gate voltage still rose between the last two
+windows of the run, which the bench sets as hv_prev_from, hv_last_from and
+hv_last_to before it includes the measures, so that a run too short for the
+stress to settle shows it.
 
     python3 tools/hv_stress.py --flat benches/core_board.inc spice build/hv
 
@@ -121,7 +125,7 @@ def control_lines(devices):
     nodes = sorted({net for _, nets in devices for net in nets if net != "0"})
     save = ["save " + " ".join(f"v({net})" for net in nodes[i:i + 8]) + "\n"
             for i in range(0, len(nodes), 8)]
-    measures = ["let hv_gate_worst = 0\n", "let hv_vds_worst = 0\n"]
+    measures = ["let hv_gate_worst = 0\n", "let hv_vds_worst = 0\n", "let hv_gate_rise_worst = -1\n"]
     for path, (drain, gate, source, _) in devices:
         name = tag(path)
         measures += [
@@ -136,10 +140,19 @@ def control_lines(devices):
             "let hv_gate = hv_gs\nif hv_gd > hv_gate\n  let hv_gate = hv_gd\nend\n",
             "if hv_gate > hv_gate_worst\n  let hv_gate_worst = hv_gate\nend\n",
             "if hv_ds > hv_vds_worst\n  let hv_vds_worst = hv_ds\nend\n",
+            "let hv_a = hv_a * (hv_a ge hv_b) + hv_b * (hv_a lt hv_b)\n",
+            "let hv_prev = -1\nlet hv_last = -1\n",
+            "meas tran hv_prev max hv_a from=$&hv_prev_from to=$&hv_last_from\n",
+            "meas tran hv_last max hv_a from=$&hv_last_from to=$&hv_last_to\n",
+            "if hv_prev < 0 or hv_last < 0\n"
+            f"  echo \"stress window measure failed for {path}\"\n  quit 1\nend\n",
+            "if hv_last - hv_prev > hv_gate_rise_worst\n  let hv_gate_rise_worst = hv_last - hv_prev\nend\n",
             f"echo \"hv_gate_{name}_v = $&hv_gate\"\n",
             f"echo \"hv_vds_{name}_v = $&hv_ds\"\n",
         ]
-    measures += ["echo \"hv_gate_worst_v = $&hv_gate_worst\"\n",
+    measures += ["let hv_gate_rise_mv = 1000 * hv_gate_rise_worst\n",
+                 "echo \"hv_gate_worst_v = $&hv_gate_worst\"\n",
+                 "echo \"hv_gate_rise_mv = $&hv_gate_rise_mv\"\n",
                  "echo \"hv_vds_worst_v = $&hv_vds_worst\"\n"]
     return save, measures
 

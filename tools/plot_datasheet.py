@@ -60,19 +60,14 @@ def sw_plot(nominal, vswr10, path):
     figure.savefig(path)
 
 
-CYCLES = 33
-
-
 def cycles_plot(trace, path):
-    data = np.loadtxt(trace)
-    if data.ndim != 2 or data.shape[1] < 4 or len(data) < CYCLES:
+    data = np.loadtxt(trace, ndmin=2)
+    if data.shape[1] != 4 or len(data) < 2:
         raise SystemExit(f"plot_datasheet: {trace} has no cycle trace")
-    # wrdata pads the vectors to the length of the time scale
-    data = data[:CYCLES]
-    # wrdata writes a scale column before each vector
+    # wrdata writes the cycle's start before each vector
+    time_us = data[:, 0] * 1e6
     peak = data[:, 1]
     code = data[:, 3]
-    time_us = np.arange(len(data)) * 0.1
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.step(time_us, peak, where="post", label="cycle peak")
     axis.set_ylim(0, 5.5)

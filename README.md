@@ -118,7 +118,7 @@ Further targets:
 | `make core` | writes build/core/clesta_core.spice, the flat core netlist that the whole-core benches simulate: schematic blocks around the drawn stage's merged extraction |
 | `make extract` | draws pa_stage, writes build/extracted/pa_stage.spice and its merged form, and prints signoff's DRC, LVS and wiring capacitance |
 | `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at a reflection of 0.818: the first crest and peak of each |
-| `make converge BENCH=vswr10 CORNER=ff_cold UNTIL=1.2u` | that whole-core bench from power-on to UNTIL with its own solver settings and at reltol 1e-4 with a 5 ps step, side by side |
+| `make converge BENCH=vswr10 CORNER=ff_cold` | that whole-core bench with its own solver settings and at reltol 1e-4 with a 5 ps step, both at once, and a table of every figure of the two runs in build/converge/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, passives against transistors) |
 | `make model-sweep CORNER=ff_cold` | the model bench at that corner (block runs of the switch, bank, detector and comparators, then the numpy model from power-on over reflections of 0 to 0.9 at 36 phases), and its contours of peak, settled code and efficiency on Smith charts in build/model_sweep/ff_cold.png |
 | `make logic-bench`, `make logic-reset` | the search RTL's self-checking bench and reset test in Icarus |

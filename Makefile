@@ -17,7 +17,7 @@ PHASE    ?=
 
 export TMPDIR := /tmp
 
-.PHONY: all setup build cosim synth hv layout merged core loads typ loadpull converge first-crest crossings model-sweep extract logic-bench logic-reset check clean
+.PHONY: all setup build cosim synth hv layout merged core loads typ loadpull converge cpu-time first-crest crossings model-sweep extract logic-bench logic-reset check clean
 
 all: build
 
@@ -115,6 +115,18 @@ converge: build
 	$(PYTHON) tools/converge_table.py $(call CONVERGE_RUN,standard) $(call CONVERGE_RUN,fine) \
 	    | tee build/converge/$(BENCH)_$(CORNER).txt; \
 	test $$standard -eq 0 -a $$fine -eq 0
+
+# CPU time of one 3.3 us whole-core run from power-on: the vswr10 bench
+# run for 33 control cycles, alone, at CORNER (ff_cold unless given)
+CPU_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ff_cold)
+cpu-time: build
+	rm -rf build/cpu_time && mkdir -p build/cpu_time
+	sed 's/^let cycles = 25$$/let cycles = 33/' benches/vswr10.sp > build/cpu_time/vswr10_33.sp
+	@grep -q '^let cycles = 33$$' build/cpu_time/vswr10_33.sp \
+	    || { echo "cpu-time: no 'let cycles = 25' line to replace in benches/vswr10.sp" >&2; exit 1; }
+	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "vswr10_33"\ndeck = "build/cpu_time/vswr10_33.sp"\n%s\nminutes = 120\n' \
+	    '$(CREST)' > build/cpu_time/cpu_time.toml
+	$(PYTHON) tools/cpu_time.py $(SIGNOFF) sim build/cpu_time/cpu_time.toml vswr10_33 --corner '$(CPU_CORNER)' --samples 0
 
 # first crests from rest at code 15, |Gamma| 0.818 at 12 phases; this target defaults to ff_cold
 FIRST_CREST_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330

@@ -2,16 +2,16 @@ vswr10: whole core from power-on at VSWR 10:1, model's worst phase
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-* Trapezoidal integration at reltol 1e-4: Gear at the same 20 ps step damped
-* the class-E crest and read it up to 58 mV low in a stage run, and reltol
-* 1e-3 read the first crest at ff_cold 5.8 mV below a 5 ps run. ngspice
+* Trapezoidal integration at reltol 1e-3 and a 20 ps maximum step. Gear
+* at the same step damped the class-E crest and read it up to 58 mV low in
+* a stage run. reltol 1e-3 in place of 1e-4 takes 1.8 times fewer Newton
+* iterations, and make converge holds every figure within a tenth of its
+* margin of a 5 ps run at reltol 1e-4 (datasheet, section 6). ngspice
 * tightens trtol to 1 for the logic bridges, which cost a third more time
-* points for 3 mV of crest, so xtrtol keeps the usual 7. The maximum step
-* stays at 20 ps although the crests are interpolated. Under RF the
-* truncation error sets the step for two thirds of the time anyway, and a
-* 100 ps limit moved the sampled maxima (step peak, bank gate-drain) by up
-* to 11 mV.
-.option method=trap reltol=1e-4 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
+* points for 3 mV of crest, so xtrtol keeps the usual 7. The crests are
+* interpolated, but a 100 ps limit moved the sampled maxima (step peak,
+* bank gate-drain) by up to 11 mV.
+.option method=trap reltol=1e-3 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
 * sources, board, DUT

@@ -55,8 +55,12 @@ alarm    output    0 to vdd         bank full and the peak still above 4.7 V
 code     output    0 to vdd         bank code (4 bits), for observation
 ======== ========= ================ ==============================================
 
-The search logic connects to the core's *_logic pins through kit buffer
-cells (sg13g2_buf_1).
+The analog cell clesta_core and the search logic meet at above_hi,
+above_lo and code3 to code0 without buffer cells. The comparators' output
+inverters drive the logic inputs, and the logic's code outputs drive the
+level shifters. The whole-core benches load each logic input with the input
+capacitance of a sg13g2_buf_1 (2.3 fF) and drive each code bit through its
+output resistance (3.6 kohm).
 
 3 Operating conditions
 ----------------------

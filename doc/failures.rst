@@ -235,6 +235,15 @@ recovers in about 2 ns (compare_recovery).
 vdd minus the PMOS threshold, and the rppd and MIM corners moved together.
 Restoring inverters and MOS gate capacitors brought the spread to 1.3x.
 
+**Late reset release with the RC delay.** The RC delay that brought the
+block to 8 transistors released det_reset 0.45 ns later at tt than the
+starved stages, and the detector bench read 0.0986 V worst error against
+0.0953 V before. Half of the loss came from the later release, which leaves
+the detector less time to charge before the reading, and half from vref,
+which the block no longer loads with 3.9 uA. The threshold inverter now
+trips a little above mid supply and the rppd is 6 % shorter, so the reset
+falls about 0.8 ns earlier at tt and the error is 0.0949 V.
+
 4 Whole core and benches
 ------------------------
 

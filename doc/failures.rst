@@ -30,6 +30,17 @@ delay resistor, a reset inverter and a latch on the limited rail now do the
 same in 14. Its first draft came up low with vdd absent, because the off
 stack held the latch node down; 150 fF from that node to the rail fixed it.
 
+**Level shifter reset lost without its inverter.** An 8-transistor cut of
+the level shifter dropped the reset inverter and let a 1600 um rppd bleed
+lift the latch node when rst_n fell. The bleed's own capacitance of about
+80 fF slowed that lift, so at tt the gate had reached only 0.86 V 38 ns
+after rst_n fell. A 100 fF capacitor on the delay node also held the end of
+the fall to 9.6 ns. An rhigh bleed still needed 37 ns at ss_cold, and in the
+joint supply ramp the gate stayed low until the rail reached about 1.3 V,
+because the output PMOS gate capacitance lifts the inverter input with the
+rail. The reset inverter and its pull-down were restored, the delay
+capacitor was dropped, and the cell has 11 transistors.
+
 **Cascode gate coupled to the switch gate.** Capacitive coupling of vcasc to
 the switch gate held mid at 1.36 V at ff_cold, but vcasc dipped to 1.26 V
 after turn-off and the gate load rose to 4.7 pF, so it was dropped.

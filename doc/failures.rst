@@ -242,6 +242,19 @@ after reset, and vdet crossed vth_lo only 6 to 8 ns before the strobe. The
 output capacitors are gone and the loads are lower with more current, so it
 recovers in about 2 ns (compare_recovery).
 
+**Decision memory without the dp/dn reset.** With the reset devices on dp
+and dn removed, those nodes kept the charge of a decision at large
+overdrive. The next decision at 5 mV was wrong with the input settled
+10 ns before the strobe at tt, and 20 ns before it at ff_hot and ss_hot
+(compare_recovery). One PMOS that equalizes dp and dn while clk is low
+brought every corner back to 1 ns.
+
+**Anti-hysteresis of the SR latch.** The set PMOS devices are gated by outp
+and outn, and their gate capacitance depends on whether the output they
+drive is high or low. With 1 um devices the comparator favoured the
+opposite of its last decision by 0.2 mV. At minimum width it is under
+50 uV.
+
 **det_reset delay spread of 2.0x.** The second starved stage switched at
 vdd minus the PMOS threshold, and the rppd and MIM corners moved together.
 Restoring inverters and MOS gate capacitors brought the spread to 1.3x.

@@ -7,11 +7,12 @@
 * pa and pb carry no capacitors. With 100 fF each the preamplifier took 13 ns to
 * recover from vdet's reset, and vdet settles only a few ns before the strobe.
 * The tail is a resistor in place of a mirror. Its current follows the common
-* mode, but the gain stays within that of the mirrored tail at every corner.
-XRt     pt    vss   vss        rppd         w=0.5u  l=56u   b=0    $ 20 uA at 0.7 V, gain 3.7 to 6.8
+* mode, so at 0.6 V the gain is up to 12 % under that of the mirrored tail
+* and at 0.8 V above it.
+XRt     pt    vss   vss        rppd         w=0.5u  l=48u   b=0    $ 13 to 19 uA at tt from 0.6 to 0.8 V, gain 4.0 to 7.1
 XMpp1   pb    inp   pt    vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ 16 um2 for 1.4 mV pair sigma
 XMpp2   pa    inn   pt    vss  sg13_lv_nmos w=16u   l=1u    ng=8
-XRlp    vdd   pb    vss        rppd         w=0.5u  l=77u   b=0    $ 0.22 to 0.32 V drop, 2 ns recovery
+XRlp    vdd   pb    vss        rppd         w=0.5u  l=77u   b=0    $ 0.19 to 0.43 V drop, 2 ns recovery
 XRln    vdd   pa    vss        rppd         w=0.5u  l=77u   b=0
 
 * StrongARM tail and input pair
@@ -29,14 +30,21 @@ XMpn    outn  outp  vdd   vdd  sg13_lv_pmos w=4u    l=0.26u ng=2
 XMrop   outp  clk   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XMron   outn  clk   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
+* dp and dn are equalized rather than pulled to vdd. Left alone, they kept
+* the charge of a large overdrive, and the next decision at 5 mV was wrong
+* with the input settled 20 ns before the strobe at ff_hot.
+XMeq    dp    clk   dn    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ as the former dp and dn reset devices
+
 * SR latch, set when outp falls
 * The set devices have their sources on vdd. With each source on the opposite
 * latch node, the held state drew current from outp or outn during the split
-* and gave 1.5 mV of hysteresis.
-XMsp    out   outp  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ overrides the hold device, equal gate load on outp and outn
-XMsn    outb  outn  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMhn    out   outb  vss   vss  sg13_lv_nmos w=0.3u  l=0.5u  ng=1   $ weak hold, stays low while both latch nodes dip
-XMhp    out   outb  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.5u  ng=1
-XMbn    outb  out   vss   vss  sg13_lv_nmos w=0.3u  l=0.5u  ng=1
-XMbp    outb  out   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.5u  ng=1
+* and gave 1.5 mV of hysteresis. Their gate load still depends on the held
+* state, which favours the opposite decision by 0.2 mV at w = 1 um, so they
+* are at minimum width and the hold devices are long to let them win.
+XMsp    out   outp  vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, under 50 uV of state-dependent offset
+XMsn    outb  outn  vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMhn    out   outb  vss   vss  sg13_lv_nmos w=0.15u l=1u    ng=1   $ a third the drive of the set device
+XMhp    out   outb  vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u  ng=1
+XMbn    outb  out   vss   vss  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMbp    outb  out   vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u  ng=1   $ a floating outb sagged 0.2 V at the strobe at ff_hot
 .ends

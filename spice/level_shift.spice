@@ -4,7 +4,7 @@
 .subckt level_shift bit rst_n gate vdd vaux vss
 
 * limited rail
-XMlim  vlim  vlim  vaux vaux sg13_hv_pmos w=12u  l=0.45u ng=2     $ narrow for a larger drop, under 3.0 V at ff_hot
+XMlim  vlim  vlim  vaux vaux sg13_hv_pmos w=10u  l=0.45u ng=2     $ drop for a gate high of 2.89 V at ff_hot (power_shift)
 XClim  vlim  vss   cap_cmim w=82u l=82u                            $ 10 pF holds vlim while the gate charges
 
 * reset inverter on vdd

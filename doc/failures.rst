@@ -333,6 +333,12 @@ xcore.xpower_xstage_mid": signoff names the inner nets of a cell that it
 simulates from a netlist as those of a flat extraction. The core netlist is
 now flat, and the included measure files name their nets the same way.
 
+**Cycle table past the vectors' end.** The vswr10 bench wrote its cycle
+table with wrdata against the transient's time scale, so every row after
+the last control cycle held memory beyond the vectors' end. The table is
+now written from a plot of its own, whose scale is the start of each
+cycle, and it has exactly one row a cycle.
+
 **Out-of-reach records as sentences.** The fourth .ci/run reported the
 two in-core reading rows as errors: their out_of_reach key held three
 sentences, and signoff reads it as the paths of three record files. The

@@ -296,6 +296,17 @@ with 350 points per RF period, so 3.3 us would have needed about an hour.
 reltol 1e-3 with vntol 1e-4, abstol 1e-10 and chgtol 1e-13 cut the points
 by half and the time by 2.4x, with the peak 14 mV lower over a 0.7 us run.
 
+**Whole-core runs too costly for CI.** The fifth .ci/run took 690
+CPU-minutes. ngspice evaluates every device at every time point of the
+RF, and 175 of the core's 211 MOS devices sat in blocks that switch once a
+control cycle. The kit buffers at the logic boundary went, and the
+comparator, the level shifter and the phase generator were redrawn with
+fewer transistors, which left 124. The r3_cmc resistors of the kit cost
+about two thirds of a MOS device each (a run with ideal resistors in their
+place took 14 % less), so they count as well. Trapezoidal integration then
+moved from reltol 1e-4 at a 20 ps step to reltol 2e-3 at 25 ps, after
+make converge.
+
 **Series load capacitor of 1 F.** The first load files wrote an absent
 capacitor as 1 F, which stopped a run at 450 ns with a time step too small.
 Every load is now a series R-L-C whose spare element stays small in

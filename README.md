@@ -106,19 +106,24 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | installs the Python packages, builds the logic and the drawn stage, and runs the whole core at tt into the nominal load |
-| `make check` | the project's tests (load generator, class-E model and its inputs, block-run parsing, netlist writer, core netlist, crest interpolation, finger merge, stress measures) |
+| `make typ` | installs the Python packages, builds the logic and the drawn stage, and runs the whole core at tt into the nominal load (5.4 minutes of one core from a fresh clone, commit e360298) |
+| `make check` | the project's tests (load generator, class-E model and its inputs, block-run parsing, netlist writer, core netlist, crest interpolation, finger merge, stress measures, the converge table and the CPU timer) |
+
+`make typ` ends with an error while a row of the nominal bench is missed,
+because `signoff sim` then exits non-zero. At present core_reading_nominal
+is missed (0.20 V against 0.15 V at tt), so it does.
 
 Further targets:
 
 | Command | What it does |
 |---|---|
-| `make loadpull CORNER=ss_hot GAMMA=0.82 PHASE=135` | the whole core from power-on at that antenna and corner: peak, settle time, final code, Pout and efficiency |
+| `make loadpull CORNER=ss_hot GAMMA=0.82 PHASE=135` | the whole core from power-on at that antenna and corner: peak, settle time, final code, Pout and efficiency (5.7 minutes of one core from a fresh clone, commit e360298) |
 | `make loads` | regenerates loads/nominal.spice and loads/vswr10.spice with the model's worst phase at each corner |
 | `make core` | writes build/core/clesta_core.spice, the flat core netlist that the whole-core benches simulate: schematic blocks around the drawn stage's merged extraction |
 | `make extract` | draws pa_stage, writes build/extracted/pa_stage.spice and its merged form, and prints signoff's DRC, LVS and wiring capacitance |
 | `make first-crest CORNER=ff_hot` | the driver, switch and bank from rest at code 15, 12 phases at a reflection of 0.818: the first crest and peak of each |
 | `make converge BENCH=vswr10 CORNER=ff_cold` | that whole-core bench with its own solver settings and at reltol 1e-4 with a 5 ps step, both at once, and a table of every figure of the two runs in build/converge/ |
+| `make cpu-time` | the vswr10 bench run for 33 control cycles (3.3 us from power-on) at ff_cold, or at CORNER, and the CPU minutes it took |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, passives against transistors) |
 | `make model-sweep CORNER=ff_cold` | the model bench at that corner (block runs of the switch, bank, detector and comparators, then the numpy model from power-on over reflections of 0 to 0.9 at 36 phases), and its contours of peak, settled code and efficiency on Smith charts in build/model_sweep/ff_cold.png |
 | `make logic-bench`, `make logic-reset` | the search RTL's self-checking bench and reset test in Icarus |

@@ -56,8 +56,8 @@ code     output    0 to vdd         bank code (4 bits), for observation
 ======== ========= ================ ==============================================
 
 The analog cell clesta_core and the search logic meet at above_hi,
-above_lo and code3 to code0 without buffer cells. The comparators' output
-inverters drive the logic inputs, and the logic's code outputs drive the
+above_lo and code3 to code0 without buffer cells. The comparators' SR
+latches drive the logic inputs, and the logic's code outputs drive the
 level shifters. The whole-core benches load each logic input with the input
 capacitance of a sg13g2_buf_1 (2.3 fF) and drive each code bit through its
 output resistance (3.6 kohm).
@@ -228,24 +228,23 @@ nearest their bounds.
 Figure                           ss -40 C      ff 105 C      ss 105 C      ff -40 C      Bound
                                  1.26 V, wcs   1.14 V, bcs   1.14 V, bcs   1.26 V, wcs
 ================================ ============= ============= ============= ============= ==========
-Detector error (V)               0.043         0.071         0.118         0.068         0.15 max
+Detector error (V)               0.124         0.133         0.143         0.141         0.15 max
 Drain efficiency, 50 ohm (%)     55.3          48.7          47.9          55.9          45 min
-Comparator offset, hi (mV)       -0.04         -6.93         -0.04         -0.04
-Reset delay (ns)                 13.0          8.7           9.7           11.3          8 to 15
-Make before break (ns)           3.44          2.93          3.95          2.62          2 min
-Shifter rail (V)                 2.64          2.58          2.45          2.77          3.0 max
+Comparator offset, hi (mV)       -0.04         -0.04         -0.04         -0.04
+Reset delay (ns)                 11.9 to 12.4  8.7 to 9.6    9.2 to 10.0   11.7 to 11.8  8 to 15
+Make before break (ns)           3.61          3.40          3.90          3.37          2 min
+Shifter rail (V)                 2.64          2.56          2.44          2.77          3.0 max
 vcasc (V)                        1.91          1.65          1.85          1.70
-Worst monitor hv gate (V)        2.72          2.53          2.45          2.91          3.3 max
+Worst monitor hv gate (V)        2.63          2.55          2.44          2.75          3.3 max
 ================================ ============= ============= ============= ============= ==========
 
-The table is from the detector and comparator before their last change
-and was not rerun as a whole. The hi comparator's -6.93 mV at ff, 105 C
-and 1.14 V was an output glitch at a 1.2 V test common mode. After the
-change, compare_offset reads -0.035 to -0.038 mV at all five corners and
-four crossings (signoff sim at 0.6 and 0.8 V common mode, outside CI). One
-case stands in signoff/pending. vcasc at ff, 105 C and 1.14 V is 1.65 V, so
-a 5.0 V crest would put 3.35 V on the cascode's gate-drain, although the
-loop holds the crest well below that.
+The table is from the benches of ``make crossings`` on commit e360298,
+run two at a time (build/signoff/crossing_BENCH_CORNER). The reset delay
+gives the rising and the falling edge. The detector is driven with the
+crest table of today's stage, on which the five locked corners read 0.09
+to 0.14 V. One case stands in signoff/pending. vcasc at ff, 105 C and 1.14 V is 1.65 V,
+so a 5.0 V crest would put 3.35 V on the cascode's gate-drain, although
+the loop holds the crest well below that.
 
 The whole-core benches run trapezoidal integration at reltol 1e-4 and a
 20 ps step, and interpolate each crest (tools/crest.py). The vswr10 bench

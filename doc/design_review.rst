@@ -238,7 +238,8 @@ described in the datasheet, section 4.
      - moderate
      - The load file's control block finds the run's corner by supply and
        temperature and alters the load to that corner's phase. The
-       shifter's limiter is 12 um, so its rail holds 2.95 V at ff_hot.
+       shifter's limiter is 10 um, so its rail holds 2.96 V at ff_hot
+       with every gate high in reset.
      - vswr10 at all five corners; power_shift at ff_hot
    * - C7
      - The flow script printed its own derate setting.

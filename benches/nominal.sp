@@ -2,13 +2,15 @@ nominal: whole core from power-on into the 50 ohm nominal load
 *------------------------------------------------------------------
 * options
 *------------------------------------------------------------------
-* Trapezoidal integration at reltol 2e-3 and a 25 ps maximum step, which
-* take a quarter less CPU time than reltol 1e-3 at 20 ps. make converge
-* compares them with a 5 ps run at reltol 1e-4 (datasheet, section 6).
+* Trapezoidal integration at reltol 2e-3 and a 22 ps maximum step. Against
+* a 5 ps run at reltol 1e-4 (make converge at tt and ff_cold, datasheet,
+* section 6) every figure with a limit moves by less than a tenth of its
+* margin, and a run costs 0.83 of one at reltol 1e-3 and 20 ps. At 25 ps
+* the sg13_lv drain read 11 mV high at tt, over a tenth of its margin.
 * Gear at the same step damped the class-E crest and read it up to 58 mV
-* low in a stage run, and a 40 ps step read the sg13_lv drain 15 mV high.
-* ngspice tightens trtol to 1 for the logic bridges, which cost a third
-* more time points for 3 mV of crest, so xtrtol keeps the usual 7.
+* low in a stage run. ngspice tightens trtol to 1 for the logic bridges,
+* which cost a third more time points for 3 mV of crest, so xtrtol keeps
+* the usual 7.
 .option method=trap reltol=2e-3 xtrtol=7 vntol=1e-4 abstol=1e-10 chgtol=1e-13
 
 *------------------------------------------------------------------
@@ -34,7 +36,7 @@ save v(xcore.xmonitor.vdet) v(xcore.xmonitor.vth_lo)
 * The code settles by 2.05 us. The run goes on to 2.4 us for a power
 * window of two control cycles at the settled code, and the sg13_hv stress
 * of those two cycles is compared (hv_gate_rise_mv).
-tran 25p 2.4u 0 25p uic
+tran 22p 2.4u 0 22p uic
 
 * settled power over 183 RF periods
 let p_load = v(ant) * i(vant)

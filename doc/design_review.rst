@@ -226,11 +226,12 @@ described in the datasheet, section 4.
    * - C5
      - The peak rows were read with relaxed solver settings, 14 mV low.
      - serious
-     - The whole-core benches run trapezoidal integration at reltol 1e-4 and
-       a 20 ps step, and each crest is interpolated from its three highest
+     - The whole-core benches run trapezoidal integration at reltol 2e-3 and
+       a 22 ps step, and each crest is interpolated from its three highest
        samples (tools/crest.py). Gear had read a stage crest 58 mV low at
-       the same step. Against a 5 ps run of the whole 3.3 us the vswr10
-       crest reads 2.5 mV low at tt and 3.3 mV low at ff_cold.
+       the same step. Against a 5 ps run at reltol 1e-4 every figure with a
+       limit moves by less than a tenth of its margin at tt and ff_cold,
+       the vswr10 crest by 17 mV at most.
      - make converge at tt and ff_cold (datasheet, section 6)
    * - C6
      - Corners that share a supply shared a load, and the level shifter's

@@ -304,8 +304,9 @@ comparator, the level shifter and the phase generator were redrawn with
 fewer transistors, which left 124. The r3_cmc resistors of the kit cost
 about two thirds of a MOS device each (a run with ideal resistors in their
 place took 14 % less), so they count as well. Trapezoidal integration then
-moved from reltol 1e-4 at a 20 ps step to reltol 2e-3 at 25 ps, after
-make converge.
+moved from reltol 1e-4 at a 20 ps step to reltol 2e-3 at 22 ps. A 25 ps
+step cost a quarter less again, but make converge at tt read the sg13_lv
+drain 11 mV above the 5 ps run, more than a tenth of its margin.
 
 **Series load capacitor of 1 F.** The first load files wrote an absent
 capacitor as 1 F, which stopped a run at 450 ns with a time step too small.

@@ -216,8 +216,8 @@ switch's 400 fingers lie under the middle-node plate.
 
 .. image:: plots/pa_stage_layout.png
 
-6 Crossings and solver settings
--------------------------------
+6 Crossings, solver settings and run cost
+-----------------------------------------
 
 Each block's shortest bench was run once outside CI at the crossings that
 the ranges allow (``make crossings``, schematic blocks and stage).
@@ -246,25 +246,84 @@ to 0.14 V. One case stands in signoff/pending. vcasc at ff, 105 C and 1.14 V is 
 so a 5.0 V crest would put 3.35 V on the cascode's gate-drain, although
 the loop holds the crest well below that.
 
-The whole-core benches run trapezoidal integration at reltol 1e-4 and a
-20 ps step, and interpolate each crest (tools/crest.py). The vswr10 bench
-was run once more at tt and ff_cold from power-on to 3.3 us at a 5 ps step,
-with the detector and comparator before their last change and the
-schematic stage (commit 04af320), with ngspice's own trtol (the fine half
-of ``make converge``, 855,000 and 873,000 time points, 65 and 67
-CPU-minutes). The table below holds its crests against the CI run of that
-commit. The study was not repeated on the extracted stage; the closest
-figure of section 4 to its limit, the sg13_lv drain peak of 1.42 V at
-ff_hot, lies 77 mV under it.
+The whole-core benches run trapezoidal integration at reltol 2e-3 and a
+22 ps maximum step, and interpolate each crest (tools/crest.py).
+``make converge`` ran both benches at tt and ff_cold once more at reltol
+1e-4 and a 5 ps step, with ngspice's own trtol (commit e360298, whose
+circuits are those of the CI run, 26 to 27 minutes each, eight runs at
+once). The table below holds the figures with a limit against the bench
+decks as CI runs them (``signoff sim`` of the same decks at the same
+corners). Every figure that is met moves by less than a tenth of its
+margin. At a 25 ps step the sg13_lv drain read 11 mV high at tt, so the
+step stayed at 22 ps. The core's reading error is missed at every corner
+of the table. At ff_cold the VSWR 10:1 bench reads it 10 mV under the
+5 ps run, at 0.149 V, so that figure does not count as met.
 
-=================================== ============ ============ ==========
-Figure                              CI 04af320   5 ps run     Difference
-=================================== ============ ============ ==========
-vswr10 peak at tt (V, at 1557 ns)   4.4509       4.4533       -2.5 mV
-vswr10 peak at ff_cold (V, 501 ns)  4.7867       4.7900       -3.3 mV
-sg13_lv drain peak at tt (V)        1.4044       1.4008       +3.5 mV
-sg13_lv drain peak at ff_cold (V)   1.3507       1.3500       +0.7 mV
-=================================== ============ ============ ==========
+=============================== ======== ========= ========= ============ ===========
+Figure                          Corner   Bench     5 ps run  Difference   Tenth of
+                                                                          margin
+=============================== ======== ========= ========= ============ ===========
+VSWR 10:1 peak (V)              tt       4.5997    4.6169    -17.2 mV     38 mV
+VSWR 10:1 peak (V)              ff_cold  4.6787    4.6849    -6.2 mV      32 mV
+Settling, VSWR 10:1 (us)        tt       2.0518    2.0518    0            95 ns
+Settling, VSWR 10:1 (us)        ff_cold  2.0519    2.0519    0            95 ns
+sg13_lv drain, VSWR 10:1 (V)    tt       1.4063    1.3981    +8.2 mV      10.2 mV
+sg13_lv drain, VSWR 10:1 (V)    ff_cold  1.3829    1.3762    +6.7 mV      12.4 mV
+sg13_hv gate, VSWR 10:1 (V)     tt       2.7903    2.7917    -1.4 mV      51 mV
+sg13_hv gate, VSWR 10:1 (V)     ff_cold  2.9288    2.9350    -6.2 mV      37 mV
+Output power, 50 ohm (dBm)      tt       12.438    12.451    -0.013 dB    0.145 dB
+Output power, 50 ohm (dBm)      ff_cold  13.342    13.351    -0.009 dB    0.235 dB
+Drain efficiency, 50 ohm (%)    tt       52.99     53.11     -0.11 point  0.81 point
+Drain efficiency, 50 ohm (%)    ff_cold  56.30     56.46     -0.15 point  1.15 point
+Peak from power-on, 50 ohm (V)  tt       3.9203    3.9334    -13.1 mV     107 mV
+Peak from power-on, 50 ohm (V)  ff_cold  4.3965    4.4012    -4.7 mV      60 mV
+sg13_hv gate, 50 ohm (V)        tt       2.7319    2.7342    -2.3 mV      57 mV
+sg13_hv gate, 50 ohm (V)        ff_cold  2.8761    2.8760    +0.1 mV      42 mV
+Reading error, VSWR 10:1 (V)    tt       0.2341    0.2362    -2.1 mV      missed
+Reading error, VSWR 10:1 (V)    ff_cold  0.1491    0.1592    -10.1 mV     missed
+Reading error, 50 ohm (V)       tt       0.2066    0.2071    -0.4 mV      missed
+Reading error, 50 ohm (V)       ff_cold  0.1926    0.2003    -7.7 mV      missed
+=============================== ======== ========= ========= ============ ===========
+
+One 3.3 us run of the vswr10 bench from power-on at ff_cold took 6.05
+CPU-minutes alone on an idle machine (``make cpu-time``, commit 3349416).
+On the same circuits at reltol 1e-3 and 20 ps it took 9.49, and the core of
+211 devices at reltol 1e-4 took 23 to 25, four runs at once. CI_TEXT
+
+The flat core had 211 MOS devices, and 175 of them sat in blocks that
+switch once a control cycle. Those blocks were redrawn with fewer
+transistors, and the kit buffers at the logic boundary gave way to their
+input capacitance and drive (section 2). The core now has 124 MOS
+devices, 34 r3_cmc resistors (30 before) and 64 MIM capacitors. The table below gives
+the MOS devices of each block in the flat core.
+
+========================= ========= ========== ==========
+Block                     Instances MOS before MOS now
+========================= ========= ========== ==========
+comparator                2         29         18
+level_shift               4         14         11
+phase_gen                 1         25         8
+sg13g2_buf_1, logic edge  9         4          0
+threshold_ref             1         13         13
+peak_detector             1         11         11
+pa_stage, driver, bias    1         12         12
+Flat core                           211        124
+========================= ========= ========== ==========
+
+The sg13_hv stress of the level shifters still rises after the last code
+step, because each shifter's limited rail settles with a time constant of
+about 0.23 us once its gate goes low. In the nominal bench at tt, run to
+3.4 us with a probe outside CI, the rail of bit 0 rose from 2.524 V at
+2.0 us to 2.636 V at 2.4 us and 2.667 V at 3.4 us. In the same run and in
+one at ff_hot (copies of the nominal bench at a 25 ps step on the circuits
+of commit e360298), the worst sg13_hv gate voltage read 2.7354 and
+3.0190 V against 2.7326 and 3.0183 V at 2.4 us. The shifter device that
+rose most (Mn2 of bit 0) gained 32 and 25 mV, to 2.67 and 2.95 V, and
+stays under the worst device, which at ff_hot is the output stage of bit
+3, whose drain is the bank gate lifted by the RF above its rail.
+hv_gate_rise_mv still read 14 to 16 mV at 3.4 us, where the probed rail
+moved under 1 mV a cycle, so that part comes from the RF crests sampled
+in each window. The benches therefore stop at 2.4 and 2.5 us.
 
 7 Limitations
 -------------

@@ -80,8 +80,8 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the fifth run of ``.ci/run`` on a clean clone
-with an empty HOME (commit d7ad1b9, 2026-12-23), at the five locked corners
+The figures below come from the sixth run of ``.ci/run`` on a clean clone
+with an empty HOME (commit edd0ca4, 2026-12-23), at the five locked corners
 (tt; ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff,
 1.26 V, -40 C; ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The
 nominal and vswr10 rows are from the whole core, simulated from its flat
@@ -98,31 +98,31 @@ stress rows the device rating or the plan's budget.
 ======================================== ========= ========= ========= ========= ========= ========
 Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
 ======================================== ========= ========= ========= ========= ========= ========
-Output power, 50 ohm (dBm)               12.45     11.36     12.09     13.35     12.67     11 min
-Drain efficiency, 50 ohm (%)             53.1      48.2      54.2      56.4      50.9      45 min
+Output power, 50 ohm (dBm)               12.44     11.35     12.09     13.34     12.67     11 min
+Drain efficiency, 50 ohm (%)             53.0      48.2      54.1      56.3      50.8      45 min
 Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
-Peak from power-on, 50 ohm (V)           3.93      3.44      3.70      4.40      4.13      5.0 max
-Peak from power-on, VSWR 10:1 (V)        4.61      3.95      4.31      4.68      4.25      5.0 max
+Peak from power-on, 50 ohm (V)           3.92      3.44      3.69      4.40      4.14      5.0 max
+Peak from power-on, VSWR 10:1 (V)        4.60      3.93      4.31      4.68      4.25      5.0 max
 Settling, VSWR 10:1 (us)                 2.05      2.05      2.05      2.05      2.05      3.0 max
 Final code, VSWR 10:1                    0         0         0         0         0
-Settled peak, VSWR 10:1 (V)              4.60      3.92      4.29      4.57      4.21
-sg13_lv drain peak, VSWR 10:1 (V)        1.40      1.27      1.35      1.38      1.42      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)        2.77      2.07      2.41      2.93      2.44      3.3
-Worst sg13_hv gate voltage (V)           2.78      2.66      2.48      2.93      3.08      3.3
+Settled peak, VSWR 10:1 (V)              4.60      3.91      4.28      4.56      4.21
+sg13_lv drain peak, VSWR 10:1 (V)        1.41      1.27      1.36      1.38      1.43      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.75      2.04      2.41      2.93      2.45      3.3
+Worst sg13_hv gate voltage (V)           2.79      2.67      2.50      2.93      3.07      3.3
 Bank gate high level (V)                 2.68      2.56      2.40      2.82      2.99      3.0 max
 vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
-Detector error, bench, broad crest (V)   0.095     0.105     0.082     0.139     0.130     0.15 max
-Detector error, bench, sharp crest (V)   0.081     0.111     0.125     0.054     0.084     0.15 max
-Reading error in the core, 50 ohm (V)    0.21      0.33      0.20      0.14      0.23      0.15 max
-Reading error in the core, VSWR 10:1 (V) 0.23      0.20      0.18      0.16      0.36      0.15 max
+Detector error, bench, broad crest (V)   0.094     0.111     0.083     0.137     0.127     0.15 max
+Detector error, bench, sharp crest (V)   0.078     0.104     0.118     0.056     0.086     0.15 max
+Reading error in the core, 50 ohm (V)    0.21      0.32      0.20      0.19      0.23      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.23      0.25      0.21      0.15      0.36      0.15 max
 Loop sweep peak, model (V)               4.52      3.96      4.36      4.85      4.53      5.0 max
-Model against transistors (%)            0.26      1.02      1.42      3.64      7.57      6 max
+Model against transistors (%)            0.27      1.02      1.41      3.65      7.56      6 max
 Stretch: sweep to 0.9, model (V)         4.52      4.04      4.46      4.91      4.54      5.0 max
 Stretch: VSWR 3:1 loss, model (points)   0.78      1.06      0.37      0.63      1.42      6 max
 ======================================== ========= ========= ========= ========= ========= ========
 
 The settled peak is the true peak of the last control cycle. Over ten
-fixed-seed mismatch samples at tt the detector's error is 0.169 V at mean
+fixed-seed mismatch samples at tt the detector's error is 0.162 V at mean
 plus three sigma, which misses the 0.15 V limit, and no decision is wrong.
 The monitor and logic current is given in the README's results table. The
 highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
@@ -130,6 +130,16 @@ highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
 every corner the loop steps down to code 0. The model's settled peak at
 ff_hot is 7.6 % above the transistors held at its code, which misses the
 6 % limit (signoff/pending).
+
+Against the fifth run (commit d7ad1b9, 211 MOS devices at reltol 1e-4 and
+20 ps), every figure of the table moved by less than a tenth of its
+margin, except the core's reading error, which is missed at every corner.
+It moved by up to 0.05 V (50 ohm at ff_cold from 0.14 to 0.19 V, VSWR
+10:1 at ss_hot from 0.20 to 0.25 V). The solver settings account for
+10 mV of that at most (section 6), and the rest came with the redrawn
+comparator and phase generator, whose strobe and reset timing differ. It
+was not split further. The monitor and logic current fell from 155.6 to
+141.0 uA with the same two blocks.
 
 The fourth run (commit a38696d) simulated the whole core with the
 schematic stage (Design failures, section 4). Against it, the extraction
@@ -251,10 +261,9 @@ The whole-core benches run trapezoidal integration at reltol 2e-3 and a
 ``make converge`` ran both benches at tt and ff_cold once more at reltol
 1e-4 and a 5 ps step, with ngspice's own trtol (commit e360298, whose
 circuits are those of the CI run, 26 to 27 minutes each, eight runs at
-once). The table below holds the figures with a limit against the bench
-decks as CI runs them (``signoff sim`` of the same decks at the same
-corners). Every figure that is met moves by less than a tenth of its
-margin. At a 25 ps step the sg13_lv drain read 11 mV high at tt, so the
+once). The table below holds the figures with a limit against the sixth
+``.ci/run`` (commit edd0ca4, section 4). Every figure that is met moves by
+less than a tenth of its margin. At a 25 ps step the sg13_lv drain read 11 mV high at tt, so the
 step stayed at 22 ps. The core's reading error is missed at every corner
 of the table. At ff_cold the VSWR 10:1 bench reads it 10 mV under the
 5 ps run, at 0.149 V, so that figure does not count as met.
@@ -287,15 +296,21 @@ Reading error, 50 ohm (V)       ff_cold  0.1926    0.2003    -7.7 mV      missed
 
 One 3.3 us run of the vswr10 bench from power-on at ff_cold took 6.05
 CPU-minutes alone on an idle machine (``make cpu-time``, commit 3349416).
-On the same circuits at reltol 1e-3 and 20 ps it took 9.49, and the core of
-211 devices at reltol 1e-4 took 23 to 25, four runs at once. CI_TEXT
+With the same 124 MOS devices at reltol 1e-3 and 20 ps it took 9.49, and
+the core of 211 devices at reltol 1e-4 took 23 to 25, four runs at once.
+
+The sixth ``.ci/run`` (commit edd0ca4, on a clean clone with an empty
+HOME, eight cores) took 101.5 CPU-minutes over both signoff runs and
+24 minutes of wall time, against 690 CPU-minutes and about two hours for
+the fifth. Its ten whole-core runs took 4.2 to 4.9 minutes each, eight at
+once.
 
 The flat core had 211 MOS devices, and 175 of them sat in blocks that
 switch once a control cycle. Those blocks were redrawn with fewer
 transistors, and the kit buffers at the logic boundary gave way to their
 input capacitance and drive (section 2). The core now has 124 MOS
-devices, 34 r3_cmc resistors (30 before) and 64 MIM capacitors. The table below gives
-the MOS devices of each block in the flat core.
+devices, 34 r3_cmc resistors (30 before) and 64 MIM capacitors. The table
+below gives the MOS devices of each block in the flat core.
 
 ========================= ========= ========== ==========
 Block                     Instances MOS before MOS now

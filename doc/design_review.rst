@@ -264,6 +264,11 @@ described in the datasheet, section 4.
        detector lost 16 of its 27 transistors, and trtol stays at 7 beside
        the logic bridges. The benches start from the all-zero state (uic),
        which the 0 V ramp of every source defines. CI prints the CPU time of
-       each signoff run. The case holds: 323 CPU-minutes with five corners,
-       20 to 40 for each whole-core run (pending).
-     - .ci/run, cpu_minutes lines
+       each signoff run. The comparator, the level shifter and the phase
+       generator were redrawn with fewer transistors, the kit buffers at the
+       logic boundary went, and the whole-core benches run at reltol 2e-3
+       and 22 ps, so the core has 124 MOS devices in place of 211. The
+       sixth .ci/run took 101.5 CPU-minutes with five corners and 24
+       minutes on eight cores, and one 3.3 us whole-core run takes 6.05
+       CPU-minutes alone.
+     - .ci/run, cpu_minutes lines; make cpu-time (datasheet, section 6)

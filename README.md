@@ -4,7 +4,7 @@ Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
 SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
 supply and to keep its switch node at or below 5.0 V for any antenna up to
 VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
-12.45 dBm at tt and at least 11.36 dBm and 48.2 % at every corner, and holds
+12.44 dBm at tt and at least 11.35 dBm and 48.2 % at every corner, and holds
 the VSWR 10:1 peak to 4.68 V or less at the five locked corners (section 2).
 A fixed-tuned class-E stage into such a mismatch sees its switch peak
 exceed five times VDD. Clesta instead lowers the relative resonance q of its
@@ -47,8 +47,8 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from the fifth run of `.ci/run` on a clean clone
-with an empty HOME (commit d7ad1b9, eight cores, 2026-12-22 and 23), whose
+The figures below come from the sixth run of `.ci/run` on a clean clone
+with an empty HOME (commit edd0ca4, eight cores, 2026-12-23), whose
 `signoff run signoff/clesta.toml` simulated every bench at the five locked
 corners and whose `signoff run signoff/clesta_stage.toml` judged the drawn
 stage. The whole-core benches simulate the core's flat netlist with the
@@ -61,22 +61,22 @@ its routed netlist.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power, nominal load | 11 dBm min | 11.36 dBm (13.35 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
-| Drain efficiency, nominal load | 45 % min | 48.2 % (56.4 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Output power, nominal load | 11 dBm min | 11.35 dBm (13.34 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
+| Drain efficiency, nominal load | 45 % min | 48.2 % (56.3 at ff_cold) | ss_hot | core, stage extracted, nominal bench | met |
 | Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
 | Peak from power-on, nominal load | 5.0 V max | 4.40 V | ff_cold | core, stage extracted, nominal bench | met |
 | Peak from power-on, VSWR 10:1 at the model's worst phase | 5.0 V max | 4.68 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.61 V | tt | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.60 V | tt | core, stage extracted, vswr10 bench | met |
 | Settling, VSWR 10:1 | 3 us max | 2.05 us | every corner | core, stage extracted, vswr10 bench | met |
-| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.42 V | ff_hot | core, stage extracted, vswr10 bench | met |
-| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.139 V | ff_cold | schematic, detector bench | met |
-| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.169 V | tt | schematic, detector bench | missed, pending |
+| sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.43 V | ff_hot | core, stage extracted, vswr10 bench | met |
+| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.137 V | ff_cold | schematic, detector bench | met |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.162 V | tt | schematic, detector bench | missed, pending |
 | Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
-| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.36 V VSWR 10:1, 0.33 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
-| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.08 V | ff_hot | core, stage extracted, both benches | met |
-| Monitor and logic current | 300 uA max | 155.6 uA | tt | schematic, current bench | met |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.36 V VSWR 10:1, 0.32 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
+| Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.07 V | ff_hot | core, stage extracted, both benches | met |
+| Monitor and logic current | 300 uA max | 141.0 uA | tt | schematic, current bench | met |
 | Loop sweep, reflections 0 to 0.82 at 36 phases | 5.0 V max | 4.85 V | ff_cold | model on block runs | met |
-| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 7.57 % | ff_hot | model and extracted stage held at the model's code | missed, pending |
+| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 7.56 % | ff_hot | model and extracted stage held at the model's code | missed, pending |
 | Stretch: loop sweep to a reflection of 0.9 | 5.0 V max | 4.91 V | ff_cold | model on block runs | printed |
 | Stretch: VSWR 3:1 efficiency below the best fixed code | 6 points max | 1.42 points | ff_hot | model on block runs | printed |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
@@ -94,11 +94,11 @@ VSWR 10:1 peaks are 0.07 to 0.25 V lower and the output power 0.13 to
 
 In the core the detector's reading depends on the crest's width as the bank
 code changes, which stands in signoff/pending as out of reach after three
-attempts, together with the detector's mismatch row, the model's agreement
-at ff_hot and the CPU budget: the fifth run took 690 CPU-minutes over both
-signoff runs (eight cores, about two hours of wall time), against the
-budget's 180. Each whole-core run took 39 to 63 minutes on one core, eight
-at once.
+attempts, together with the detector's mismatch row and the model's
+agreement at ff_hot. The sixth run took 101.5 CPU-minutes over both
+signoff runs and 24 minutes of wall time on eight cores, against 690 and
+about two hours for the fifth. Each whole-core run took 4.2 to 4.9 minutes
+on one core, eight at once (datasheet, section 6).
 
 ## 3 Use
 

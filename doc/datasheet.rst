@@ -349,7 +349,7 @@ on the crest's width: the bank starts at code 15, where the crest is
 broadest, and the reading there is up to 0.32 V high, while at code 0 into
 a mismatched load it is up to 0.43 V low, so the loop may hold the true peak
 up to about 4.8 V. The detector bench, on the two crest shapes of today's
-stage, reads within 0.13 V, but 0.17 V at mean plus three sigma with
+stage, reads within 0.14 V, but 0.16 V at mean plus three sigma with
 mismatch. At ff_cold and |Gamma| 0.818 at 120 deg the sg13_lv drain
 reaches 1.49 to 1.53 V at codes 8 to 12 (a block bench outside CI). The
 comparator noise in the model is an estimate from .noise, because ngspice

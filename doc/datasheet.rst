@@ -266,7 +266,10 @@ once). The table below holds the figures with a limit against the sixth
 less than a tenth of its margin. At a 25 ps step the sg13_lv drain read 11 mV high at tt, so the
 step stayed at 22 ps. The core's reading error is missed at every corner
 of the table. At ff_cold the VSWR 10:1 bench reads it 10 mV under the
-5 ps run, at 0.149 V, so that figure does not count as met.
+5 ps run, at 0.149 V, so that figure does not count as met. The detector
+bench's worst figure, 0.137 V at ff_cold against 0.15 V, read 0.138 V at
+reltol 1e-4 and a 10 ps step (``signoff sim`` of a copy of the bench at
+commit 7ff7c8f, outside CI).
 
 =============================== ======== ========= ========= ============ ===========
 Figure                          Corner   Bench     5 ps run  Difference   Tenth of

@@ -269,7 +269,7 @@ of the table. At ff_cold the VSWR 10:1 bench reads it 10 mV under the
 5 ps run, at 0.149 V, so that figure does not count as met. The detector
 bench's worst figure, 0.137 V at ff_cold against 0.15 V, read 0.138 V at
 reltol 1e-4 and a 10 ps step (``signoff sim`` of a copy of the bench at
-commit 7ff7c8f, outside CI).
+commit 13b1396, outside CI).
 
 =============================== ======== ========= ========= ============ ===========
 Figure                          Corner   Bench     5 ps run  Difference   Tenth of

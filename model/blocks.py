@@ -6,13 +6,13 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from tools.cpu_time import child_cpu_seconds
 from tools.crest import CrestError, crest, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,11 +134,6 @@ def parse_figures(text, expected, source="ngspice"):
         shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
         raise BlockRunError(f"{source}: no figure {shown}")
     return found
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_deck(name, folder, values, expected, cpu=None):

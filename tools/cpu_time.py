@@ -8,13 +8,18 @@ import subprocess
 import sys
 
 
+def child_cpu_seconds():
+    """User and system CPU seconds of every child this process waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv):
     if not argv:
         print("usage: cpu_time.py COMMAND [ARG ...]", file=sys.stderr)
         return 2
     result = subprocess.run(argv, check=False)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {child_cpu_seconds() / 60:.2f}")
     return result.returncode
 
 

@@ -10,6 +10,8 @@ MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 CREST    := post = "python3 tools/crest.py crest.txt peak_v lv_drain_peak_v"
+# a [[bench]] table for a copy of a whole-core deck: name, deck, minutes
+CORE_BENCH = printf '[[bench]]\nname = "%s"\ndeck = "%s"\n%s\nminutes = %s\n' '$(1)' '$(2)' '$(CREST)' '$(3)'
 
 CORNER   ?= tt
 GAMMA    ?=
@@ -89,7 +91,7 @@ loadpull: build
 	    -o build/loadpull/load.spice
 	sed -e '1s#.*#loadpull: whole core from power-on at |Gamma| $(GAMMA), $(PHASE) deg, $(CORNER)#' \
 	    -e 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
-	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "loadpull"\ndeck = "build/loadpull/loadpull.sp"\n%s\nminutes = 60\n' '$(CREST)' \
+	{ echo 'include = "$(CONFIG)"'; $(call CORE_BENCH,loadpull,build/loadpull/loadpull.sp,60); } \
 	    > build/loadpull/loadpull.toml
 	$(SIGNOFF) sim build/loadpull/loadpull.toml loadpull --corner '$(CORNER)'
 
@@ -106,8 +108,8 @@ converge: build
 	@grep -q '^tran 5p .* 0 5p uic$$' build/converge/fine.sp && grep -q '^\.option $(FINE_OPTIONS)$$' build/converge/fine.sp \
 	    || { echo "converge: no .option or tran line to replace in benches/$(BENCH).sp" >&2; exit 1; }
 	{ echo 'include = "$(CONFIG)"'; \
-	  printf '[[bench]]\nname = "standard"\ndeck = "benches/$(BENCH).sp"\n%s\nminutes = 240\n' '$(CREST)'; \
-	  printf '[[bench]]\nname = "fine"\ndeck = "build/converge/fine.sp"\n%s\nminutes = 480\n' '$(CREST)'; } \
+	  $(call CORE_BENCH,standard,benches/$(BENCH).sp,240); \
+	  $(call CORE_BENCH,fine,build/converge/fine.sp,480); } \
 	    > build/converge/converge.toml
 	$(SIGNOFF) sim build/converge/converge.toml standard --corner '$(CORNER)' > build/converge/standard.log 2>&1 & \
 	$(SIGNOFF) sim build/converge/converge.toml fine --corner '$(CORNER)' > build/converge/fine.log 2>&1; \
@@ -124,8 +126,8 @@ cpu-time: build
 	sed 's/^let cycles = 25$$/let cycles = 33/' benches/vswr10.sp > build/cpu_time/vswr10_33.sp
 	@grep -q '^let cycles = 33$$' build/cpu_time/vswr10_33.sp \
 	    || { echo "cpu-time: no 'let cycles = 25' line to replace in benches/vswr10.sp" >&2; exit 1; }
-	printf 'include = "$(CONFIG)"\n[[bench]]\nname = "vswr10_33"\ndeck = "build/cpu_time/vswr10_33.sp"\n%s\nminutes = 120\n' \
-	    '$(CREST)' > build/cpu_time/cpu_time.toml
+	{ echo 'include = "$(CONFIG)"'; $(call CORE_BENCH,vswr10_33,build/cpu_time/vswr10_33.sp,120); } \
+	    > build/cpu_time/cpu_time.toml
 	$(PYTHON) tools/cpu_time.py $(SIGNOFF) sim build/cpu_time/cpu_time.toml vswr10_33 --corner '$(CPU_CORNER)' --samples 0
 
 # first crests from rest at code 15, |Gamma| 0.818 at 12 phases; this target defaults to ff_cold

@@ -19,6 +19,7 @@ crest_shapes: settled switch-node periods for the detector testbench
 .param bit2    = {floor(code/4)-2*floor(code/8)}
 .param bit1    = {floor(code/2)-2*floor(code/4)}
 .param bit0    = {code-2*floor(code/2)}
+.csparam crest_vdd = {vdd}
 
 *------------------------------------------------------------------
 * sources
@@ -48,9 +49,16 @@ C0     sw    f1   0.70p
 L0     f1    f2   43n
 R0     f2    ant  9.9
 
-* nominal 50 ohm and the VSWR 10:1 load, one of them opened by alter
-Rnom   ant   0    50
-.include $ROOT/loads/vswr10.spice
+* nominal 50 ohm and each corner's VSWR 10:1 load; the control block
+* connects one of them and opens the others
+.include $ROOT/benches/crest_loads.spice
+Rnom   ant   0       50
+Rtt    ant   ant_tt  1e12
+Rfc    ant   ant_fc  1e12
+Rfh    ant   ant_fh  1e12
+Xtt    ant_tt        crest_load_tt
+Xfc    ant_fc        crest_load_ff_cold
+Xfh    ant_fh        crest_load_ff_hot
 
 * detector divider and pad wiring
 Cdet1  sw    det  50f
@@ -72,26 +80,56 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* broad crest: code 0 into 50 ohm
-alterparam code=0
-reset
-alter Rload r=1e12
-tran 2p 65.58n 0 10p
-linearize v(sw)
-meas tran pk_broad max v(sw) from=64.481n to=65.574n
-wrdata $ROOT/build/crest_broad.txt v(sw)
-echo "peak_broad_v = $&pk_broad"
+* corner from its supply and temperature
+let vdd_now = crest_vdd
+let temp_now = $temp
+let found = 0
+if abs(vdd_now - 1.2) < 0.001 and abs(temp_now - 27) < 0.5
+  let found = 1
+  set vswr_leg = Rtt
+end
+if abs(vdd_now - 1.26) < 0.001 and abs(temp_now + 40) < 0.5
+  let found = 1
+  set vswr_leg = Rfc
+end
+if abs(vdd_now - 1.26) < 0.001 and abs(temp_now - 105) < 0.5
+  let found = 1
+  set vswr_leg = Rfh
+end
+if found = 0
+  echo "crest_shapes: no VSWR 10:1 load for this corner"
+  quit 1
+end
 
-* sharp crests: codes 15 and 7 into the VSWR 10:1 load
-foreach code 15 7
-  alterparam code=$code
-  reset
-  alter Rnom r=1e12
-  tran 2p 65.58n 0 10p
-  linearize v(sw)
-  meas tran pk max v(sw) from=64.481n to=65.574n
-  wrdata $ROOT/build/crest_vswr_c{$code}.txt v(sw)
-  echo "peak_c{$code}_v = $&pk"
+* one settled period at each code and load
+foreach leg 0 1
+  set load = nominal
+  if $leg = 1
+    set load = vswr10
+  end
+  foreach code 15 8 0
+    alterparam code=$code
+    reset
+    alter Rtt r=1e12
+    alter Rfc r=1e12
+    alter Rfh r=1e12
+    if $leg = 0
+      alter Rnom r=50
+    else
+      alter Rnom r=1e12
+      alter $vswr_leg r=1m
+    end
+    tran 2p 65.58n 0 10p
+    linearize v(sw)
+    let pk = -1
+    meas tran pk max v(sw) from=64.481n to=65.574n
+    if pk < 0
+      echo "crest_shapes: no crest at code $code, $load load"
+      quit 1
+    end
+    wrdata crest_c{$code}_{$load}.txt v(sw)
+    echo "peak_c{$code}_{$load}_v = $&pk"
+  end
 end
 .endc
 .end

@@ -25,7 +25,7 @@ Bclk    clk      0    v = min(v(clk_src), v(vdd))
 .include $ROOT/benches/crest_shapes.inc
 Brf     rf_on    0    v = (time > 720n && time < 1000n) || (time > 2220n) ? 5.0 : 0
 Rrf     rf_on    0    1meg
-Bsw     sw_src   0    v = v(rf_on) * v(crest_sharp)
+Bsw     sw_src   0    v = v(rf_on) * v(crest_narrowest)
 Rsw     sw_src   sw   3
 
 *------------------------------------------------------------------

@@ -88,7 +88,7 @@ loadpull: build
 	@test -n "$(PHASE)" || { echo "loadpull: give PHASE in degrees, e.g. PHASE=135" >&2; exit 2; }
 	mkdir -p build/loadpull
 	$(PYTHON) -m model.loads point --gamma '$(GAMMA)' --phase '$(PHASE)' --corner '$(CORNER)' \
-	    -o build/loadpull/load.spice
+	    --blocks loads/blocks/$(CORNER).json -o build/loadpull/load.spice
 	sed -e '1s#.*#loadpull: whole core from power-on at |Gamma| $(GAMMA), $(PHASE) deg, $(CORNER)#' \
 	    -e 's#loads/vswr10.spice#build/loadpull/load.spice#' benches/vswr10.sp > build/loadpull/loadpull.sp
 	{ echo 'include = "$(CONFIG)"'; $(call CORE_BENCH,loadpull,build/loadpull/loadpull.sp,60); } \

@@ -118,6 +118,14 @@ let alarm_final = alarm_end gt 0.6
 let t_last = t_stop - 100e-9
 meas tran settled_peak_v max v(sw) from=$&t_last to=$&t_stop
 
+* the model's settled code and peak at this load, written into the load file
+if load_model_code < 0
+  echo "the load file holds no model prediction for this corner"
+  quit 1
+end
+let model_code_error = abs(final_code - load_model_code)
+let model_peak_error_pct = 100 * abs(load_model_peak_v - settled_peak_v) / settled_peak_v
+
 * worst peak around a code update, and a trace of every cycle
 let step_peak = 0
 let cycle_peak = vector(cycles)
@@ -167,6 +175,10 @@ end
 echo "lv_drain_sampled_v = $&lv_drain_sampled_v"
 echo "settled_peak_v = $&settled_peak_v"
 echo "final_code = $&final_code"
+echo "model_code = $&load_model_code"
+echo "model_code_error = $&model_code_error"
+echo "model_settled_peak_v = $&load_model_peak_v"
+echo "model_peak_error_pct = $&model_peak_error_pct"
 echo "alarm = $&alarm_final"
 echo "pout_dbm = $&pout_dbm"
 echo "drain_eff_pct = $&drain_eff_pct"

@@ -32,6 +32,10 @@ SWEEP_LAST     = 30
 TEST_CURRENTS  = (0.05, 0.10)
 PEAK_CURRENT_A = 0.10
 CRESTS_V       = (2.5, 3.125, 3.75, 4.375, 5.0)
+SHAPE_CRESTS_V = (4.2, 4.9)                # two heights of every shape, around the trips
+WIDTH_LEVEL    = 0.5                       # crest width above half of its peak
+WIDTH_KEY      = "width_half_ns"
+CREST_TABLE    = ROOT / "benches" / "crest_shapes.json"
 BISECTION_V    = 10e-3
 HOLD_STOP_S    = 200e-9
 PEAK_WINDOW_S  = 20e-9
@@ -259,23 +263,76 @@ def run_comparator_noise(folder, values, common_mode, cpu):
     return figures
 
 
-def run_detector(folder, values, input_c, cpu):
+def crest_table(path=CREST_TABLE):
+    """Names and widths of the crest set (benches/crest_shapes.json, generated)."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BlockRunError(f"crest table {path}: {error}")
+    shapes = table.get("shapes") if isinstance(table, dict) else None
+    if not isinstance(shapes, list) or len(shapes) < 2:
+        raise BlockRunError(f"crest table {path} lists no crest shapes")
+    key = WIDTH_KEY
+    rows = []
+    for shape in shapes:
+        name, width = shape.get("name"), shape.get(key)
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise BlockRunError(f"crest table {path}: shape without a usable name: {shape!r}")
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0.02 < width < 1.0:
+            raise BlockRunError(f"crest table {path}: {name} has no {key} between 0.02 and 1 ns")
+        rows.append((name, width * 1e-9))
+    return rows
+
+
+def shape_tokens(shapes):
+    """Sources, loads, detectors and measures of the crest set for the detector deck."""
+    sources, loads, detectors, saves, measures = [], [], [], [], []
+    for index, (name, _) in enumerate(shapes):
+        for height, crest_v in enumerate(SHAPE_CRESTS_V):
+            node = f"s{index}_{height}"
+            sources.append(f"Bsrc_{node} src_{node} 0 v = {crest_v} * v({name})\n"
+                           f"Rsw_{node} src_{node} sw_{node} 3")
+            loads.append(f"Cdet_{node} vdet_{node} 0 {{8f + 2*cmp_load}}")
+            detectors.append(f"Xdet_{node} sw_{node} vdet_{node} det_reset vref_det vaux vdd 0 peak_detector")
+            saves.append(f"v(vdet_{node})")
+            measures.append(f"meas tran m_{node} find v(vdet_{node}) at=$&m_sample\n"
+                            f"echo \"vdet_{node}_v = $&m_{node}\"")
+    return {"SHAPE_SOURCES": "\n".join(sources), "SHAPE_LOADS": "\n".join(loads),
+            "SHAPE_DETECTORS": "\n".join(detectors), "SHAPE_SAVES": "save " + " ".join(saves),
+            "SHAPE_MEASURES": "\n".join(measures)}
+
+
+def run_detector(folder, values, input_c, cpu, table=CREST_TABLE):
+    shapes = crest_table(table)
     names = [f"vdet_{k}_v" for k in range(len(CRESTS_V))]
     names += ["vth_hi_v", "vth_lo_v", "droop_v_per_us", "sample_s"]
+    names += [f"vdet_s{index}_{height}_v" for index in range(len(shapes)) for height in range(len(SHAPE_CRESTS_V))]
     crests = {f"CREST{k}": crest_v for k, crest_v in enumerate(CRESTS_V)}
     figures, _ = run_deck("detector", folder,
-                          dict(values, COMPARATOR_INPUT_C=f"{input_c:.6e}", **crests), names, cpu)
+                          dict(values, COMPARATOR_INPUT_C=f"{input_c:.6e}", **crests,
+                               **shape_tokens(shapes)), names, cpu)
     readings = [figures[f"vdet_{k}_v"] for k in range(len(CRESTS_V))]
-    slope, intercept, residual = line_fit(CRESTS_V, readings)
-    if slope <= 0:
-        raise BlockRunError(f"detector: reading falls with the crest, slope {slope:g}")
+    _, _, residual = line_fit(CRESTS_V, readings)
     if figures["droop_v_per_us"] <= 0:
         raise BlockRunError(f"detector: hold does not droop, {figures['droop_v_per_us']:g} V/us")
+
+    # each shape's own line through its two heights
+    rows = []
+    for index, (name, width) in enumerate(shapes):
+        vdet = [figures[f"vdet_s{index}_{height}_v"] for height in range(len(SHAPE_CRESTS_V))]
+        slope, intercept, _ = line_fit(SHAPE_CRESTS_V, vdet)
+        if slope <= 0:
+            raise BlockRunError(f"detector: reading falls with the crest on {name}, slope {slope:g}")
+        rows.append({"name": name, "width_s": width, "slope": slope, "intercept_v": intercept,
+                     "vdet_v": vdet})
+    slope = float(np.mean([row["slope"] for row in rows]))
+    intercept = float(np.mean([row["intercept_v"] for row in rows]))
     return {"slope": slope, "intercept_v": intercept,
             "droop_v_per_us": figures["droop_v_per_us"],
             "v_th_hi": figures["vth_hi_v"], "v_th_lo": figures["vth_lo_v"],
             "crest_v": list(CRESTS_V), "vdet_v": readings, "fit_residual_v": residual,
-            "sample_s": figures["sample_s"]}
+            "sample_s": figures["sample_s"],
+            "width_level": WIDTH_LEVEL, "shape_crest_v": list(SHAPE_CRESTS_V), "shapes": rows}
 
 
 def measure(workdir):

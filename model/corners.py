@@ -12,26 +12,6 @@ from .network import CODES, Loop, Stage
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "clesta.limits.toml"
 
-# First-cut stage figures by corner. The capacitances are the sw totals at
-# codes 0 and 15 from the power_bank block bench (schematic, 135 fF bank
-# unit), the on-resistance is the stack's effective value in the power_stage
-# bench at tt, scaled by the corner's drive. ff_hot takes ff_cold's
-# capacitances and its resistance scaled by the slow corners' hot-to-cold
-# ratio. loads/vswr10.spice was written from these, and the load generator
-# still falls back on them when it is given no block figures.
-STAGE_FIGURES = {
-    "tt":      {"r_on": 3.9, "c_code0": 2.45e-12, "c_step": 77e-15},
-    "ss_hot":  {"r_on": 5.0, "c_code0": 2.42e-12, "c_step": 85e-15},
-    "ss_cold": {"r_on": 4.2, "c_code0": 2.37e-12, "c_step": 86e-15},
-    "ff_cold": {"r_on": 3.2, "c_code0": 2.50e-12, "c_step": 69e-15},
-    "ff_hot":  {"r_on": 3.8, "c_code0": 2.50e-12, "c_step": 69e-15},
-}
-
-# ideal detector of the plan: tap = sw / 5, taps at 0.88 and 0.94 of 1.0 V
-IDEAL_DETECTOR = {"slope": 0.2, "intercept_v": 0.0, "droop_v_per_us": 0.0,
-                  "v_th_hi": 0.94, "v_th_lo": 0.88}
-IDEAL_COMPARATOR = {"offset_v": 0.0, "noise_v_rms": 0.0}
-
 # plausible ranges, to catch a unit slip in the block figures
 R_ON_RANGE = (0.1, 100.0)
 C_RANGE = (1e-15, 1e-10)
@@ -60,26 +40,6 @@ def corner(name, path=LIMITS):
     if name not in known:
         raise CornerError(f"unknown corner {name!r}; known: {', '.join(sorted(known))}")
     return known[name]
-
-
-def first_cut_blocks(name, path=LIMITS):
-    """Block figures of a corner from the first-cut stage figures, linear sw capacitance."""
-    entry = corner(name, path)
-    if name not in STAGE_FIGURES:
-        raise CornerError(f"no stage figures for corner {name!r}")
-    figures = STAGE_FIGURES[name]
-    capacitance = [figures["c_code0"] + code * figures["c_step"] for code in range(CODES)]
-    return {
-        "corner": name, "vdd": entry["vdd"], "temp": entry["temp"],
-        "switch": {"r_on_ohm": figures["r_on"]},
-        "sw_cap": {"v": [0.0, 5.5], "c_f": [[c, c] for c in capacitance]},
-        "detector": dict(IDEAL_DETECTOR),
-        "comparator": dict(IDEAL_COMPARATOR),
-    }
-
-
-def stage(name, path=LIMITS):
-    return stage_from_blocks(first_cut_blocks(name, path))
 
 
 #------------------------------------------------------------------
@@ -154,12 +114,35 @@ def check_blocks(blocks):
     _number(blocks, "comparator", "noise_v_rms", low=0.0, high=0.5)
     if not hi > lo:
         raise BlocksError(f"detector.v_th_hi ({hi:g} V) must lie above v_th_lo ({lo:g} V)")
+    if "shapes" in blocks["detector"]:
+        _check_shapes(blocks["detector"])
     for name, v_th in (("hi", hi), ("lo", lo)):
         trip = (v_th + offset - intercept) / slope
         if not TRIP_RANGE[0] <= trip <= TRIP_RANGE[1]:
             raise BlocksError(f"the {name} trip point refers to {trip:.3f} V at sw, outside"
                               f" {TRIP_RANGE[0]:g} to {TRIP_RANGE[1]:g} V")
     return blocks
+
+
+def _check_shapes(detector):
+    shapes = detector["shapes"]
+    if not isinstance(shapes, list) or len(shapes) < 2:
+        raise BlocksError("detector.shapes must list at least two crest shapes")
+    level = _number(detector, "width_level", low=0.05, high=0.95)
+    for index, shape in enumerate(shapes):
+        if not isinstance(shape, dict) or not isinstance(shape.get("name"), str):
+            raise BlocksError(f"detector.shapes[{index}] has no name")
+        name = f"detector shape {shape['name']}"
+        for key, low, high in (("width_s", 20e-12, 1e-9), ("slope", 0.01, 2.0), ("intercept_v", -3.0, 3.0)):
+            value = shape.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BlocksError(f"{name}: {key} is not a finite number: {value!r}")
+            if not low <= value <= high:
+                raise BlocksError(f"{name}: {key} = {value:g} is outside {low:g} to {high:g}")
+    widths = [shape["width_s"] for shape in shapes]
+    if max(widths) < 1.05 * min(widths):
+        raise BlocksError("detector.shapes span too narrow a range of widths to fit the trips against it")
+    return level
 
 
 def read_blocks(path):
@@ -212,11 +195,50 @@ def loop_from_blocks(blocks, **timing):
     slope = detector["slope"]
     intercept = detector["intercept_v"]
     offset = comparator["offset_v"]
-    return Loop(trip_hi=(detector["v_th_hi"] + offset - intercept) / slope,
-                trip_lo=(detector["v_th_lo"] + offset - intercept) / slope,
-                droop=detector["droop_v_per_us"] * 1e6 / slope,
-                noise=comparator["noise_v_rms"] / slope,
-                **timing)
+    figures = dict(trip_hi=(detector["v_th_hi"] + offset - intercept) / slope,
+                   trip_lo=(detector["v_th_lo"] + offset - intercept) / slope,
+                   droop=detector["droop_v_per_us"] * 1e6 / slope,
+                   noise=comparator["noise_v_rms"] / slope)
+    if "shapes" in detector:
+        # the scalar trips are those of the middle width, for the tables
+        figures.update(width_trips(detector, offset))
+        middle = len(figures["width_grid"]) // 2
+        figures["trip_hi"] = figures["trip_hi_at"][middle]
+        figures["trip_lo"] = figures["trip_lo_at"][middle]
+    return Loop(**figures, **timing)
+
+
+def width_trips(detector, offset, points=9):
+    """Trip points referred to sw against the crest's width, from the detector's crest shapes.
+
+    Each shape gives its own trip (v_th + offset - b) / a, and a straight
+    line in the logarithm of the width is fitted through them, because the
+    follower's drop grows with the logarithm of the time it conducts. The
+    line is tabulated over the shapes' range and held at its ends.
+    """
+    widths = np.array([shape["width_s"] for shape in detector["shapes"]])
+    slopes = np.array([shape["slope"] for shape in detector["shapes"]])
+    intercepts = np.array([shape["intercept_v"] for shape in detector["shapes"]])
+    grid = np.geomspace(widths.min(), widths.max(), points)
+    table = {}
+    for name, v_th in (("hi", detector["v_th_hi"]), ("lo", detector["v_th_lo"])):
+        trips = (v_th + offset - intercepts) / slopes
+        gain, base = np.polyfit(np.log(widths), trips, 1)
+        table[f"trip_{name}_at"] = tuple(float(value) for value in base + gain * np.log(grid))
+    return {"width_level": float(detector["width_level"]), "width_grid": tuple(float(w) for w in grid),
+            **table}
+
+
+def trip_fit_residual(detector, offset):
+    """Largest distance of a shape's own trip from the fitted line, hi or lo, in V at sw."""
+    table = width_trips(detector, offset)
+    worst = 0.0
+    for shape in detector["shapes"]:
+        for name in ("hi", "lo"):
+            own = (detector[f"v_th_{name}"] + offset - shape["intercept_v"]) / shape["slope"]
+            fitted = np.interp(shape["width_s"], table["width_grid"], table[f"trip_{name}_at"])
+            worst = max(worst, abs(own - fitted))
+    return float(worst)
 
 
 def model(blocks):

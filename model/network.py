@@ -33,7 +33,15 @@ At each strobe the detector holds, with all figures referred to sw,
     W = max over the acquisition window of  v(t) - droop (t_strobe - t)
 
 and each comparator decides W + n > trip, with n a fresh draw of its
-noise.  The search steps on the falling clock edge as in clesta_search.
+noise.  The detector reads a narrow crest lower than a broad one, so when
+the loop carries trip points against the crest's width, each RF period's
+crest is held against the trip at its own width w (taken at width_level
+of that period's peak):
+
+    M = max over the periods of the window of  W_period - trip(w)
+
+and each comparator decides M + n > 0.  The search steps on the falling
+clock edge as in clesta_search.
 """
 from dataclasses import dataclass, field
 
@@ -149,6 +157,29 @@ class Loop:
     noise: float = 0.0            # V rms at sw for each decision, an estimate
     seed: int = 20261221
     alarm_cycles: int = 4
+    width_level: float = 0.5      # fraction of a period's peak at which its crest width is taken
+    width_grid: tuple = ()        # crest widths (s), rising; empty for trips that ignore the width
+    trip_hi_at: tuple = ()        # trip points referred to sw at those widths, held at the ends
+    trip_lo_at: tuple = ()
+
+    def __post_init__(self):
+        sizes = {len(self.width_grid), len(self.trip_hi_at), len(self.trip_lo_at)}
+        if len(sizes) != 1:
+            raise ValueError("width_grid, trip_hi_at and trip_lo_at must be of one length")
+        if self.width_grid and (len(self.width_grid) < 2 or np.any(np.diff(self.width_grid) <= 0)):
+            raise ValueError("width_grid must hold at least two rising widths")
+
+    @property
+    def follows_width(self):
+        return len(self.width_grid) > 0
+
+    def trips(self, width):
+        """Trip points (hi, lo) referred to sw for crests of the given widths."""
+        if not self.follows_width:
+            width = np.asarray(width, dtype=float)
+            return np.full(width.shape, self.trip_hi), np.full(width.shape, self.trip_lo)
+        return (np.interp(width, self.width_grid, self.trip_hi_at),
+                np.interp(width, self.width_grid, self.trip_lo_at))
 
 
 @dataclass
@@ -163,6 +194,7 @@ class Run:
     alarm: np.ndarray
     turn_on_v: np.ndarray
     turn_on_slope: np.ndarray
+    width: np.ndarray = field(default_factory=lambda: np.zeros(0))   # last period's crest width, when followed
     code_history: np.ndarray = field(default_factory=lambda: np.zeros((0, 0), dtype=int))
     update_times: np.ndarray = field(default_factory=lambda: np.zeros(0))
     trace_times: np.ndarray = field(default_factory=lambda: np.zeros(0))
@@ -273,6 +305,30 @@ def _step_matrices(loads, lane_codes, c_ref, r_on, board, step):
 #------------------------------------------------------------------
 # time-domain run
 #------------------------------------------------------------------
+def crest_width(samples, level, step):
+    """Time above level times each column's peak, for one period sampled in rows.
+
+    The crossings are interpolated, and the span runs from the first rise
+    through the level to the last fall, so a dip below it inside the crest
+    counts as crest.
+    """
+    samples = np.asarray(samples, dtype=float)
+    points, count = samples.shape
+    columns = np.arange(count)
+    threshold = level * samples.max(axis=0)
+    above = samples > threshold
+    first = np.argmax(above, axis=0)
+    last = points - 1 - np.argmax(above[::-1], axis=0)
+    at_first = samples[first, columns]
+    before = samples[np.maximum(first - 1, 0), columns]
+    at_last = samples[last, columns]
+    after = samples[np.minimum(last + 1, points - 1), columns]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        lead = np.where(first > 0, (at_first - threshold) / (at_first - before), 0.0)
+        trail = np.where(last < points - 1, (at_last - threshold) / (at_last - after), 0.0)
+    return (last - first + lead + trail) * step
+
+
 def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period=100,
              fixed_code=None, settled_span=None, average_span=200e-9, trace_after=None):
     """Run every load from power-on with the loop on, or at a fixed code.
@@ -349,6 +405,16 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
     above_lo = np.ones(count, dtype=bool)
     rng = np.random.default_rng(loop.seed)
     history, update_times = [], []
+
+    # crest widths, when the trips follow them
+    follows = loop.follows_width
+    width = np.full(count, np.nan)
+    if follows:
+        period_v = np.zeros((steps_per_period, count))
+        period_window = np.full(count, -np.inf)
+        margin_hi = np.full(count, -np.inf)
+        margin_lo = np.full(count, -np.inf)
+        width[:] = loop.width_grid[0]
     trace_times, trace_v = [], []
 
     # events, all timed from the start of the ramp
@@ -415,11 +481,21 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         np.maximum(peak, v, out=peak)
         if t_next <= t_first:
             np.maximum(first_crest, v, out=first_crest)
+        if follows:
+            period_v[phase] = v
         if t_next > next_strobe - loop.acquire:
+            acquired = period_window if follows else window
             if loop.droop:
-                np.maximum(window, v - loop.droop * (next_strobe - t_next), out=window)
+                np.maximum(acquired, v - loop.droop * (next_strobe - t_next), out=acquired)
             else:
-                np.maximum(window, v, out=window)
+                np.maximum(acquired, v, out=acquired)
+        if follows and phase == steps_per_period - 1:
+            width = crest_width(period_v, loop.width_level, step)
+            if np.isfinite(period_window).any():
+                trip_hi, trip_lo = loop.trips(width)
+                np.maximum(margin_hi, period_window - trip_hi, out=margin_hi)
+                np.maximum(margin_lo, period_window - trip_lo, out=margin_lo)
+                period_window[:] = -np.inf
         if t_next > t_settled:
             np.maximum(settled_peak, v, out=settled_peak)
         if t_next > t_average:
@@ -432,8 +508,19 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         # comparators latch on the rising clock edge
         if t_next >= next_strobe:
             noise = rng.standard_normal((2, count)) * loop.noise
-            above_hi = window + noise[0] > loop.trip_hi
-            above_lo = window + noise[1] > loop.trip_lo
+            if follows:
+                # the period the strobe falls in is held against the last whole period's width
+                trip_hi, trip_lo = loop.trips(width)
+                np.maximum(margin_hi, period_window - trip_hi, out=margin_hi)
+                np.maximum(margin_lo, period_window - trip_lo, out=margin_lo)
+                above_hi = margin_hi + noise[0] > 0
+                above_lo = margin_lo + noise[1] > 0
+                period_window[:] = -np.inf
+                margin_hi[:] = -np.inf
+                margin_lo[:] = -np.inf
+            else:
+                above_hi = window + noise[0] > loop.trip_hi
+                above_lo = window + noise[1] > loop.trip_lo
             window[:] = -np.inf
             next_strobe += loop.period
 
@@ -465,7 +552,7 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
     pdc = vdd * charge_in / span
     with np.errstate(divide="ignore", invalid="ignore"):
         efficiency = np.where(pdc > 0, pout / pdc, np.nan)
-    return Run(peak=peak, first_crest=first_crest, settled_peak=settled_peak, final_code=code,
+    return Run(peak=peak, first_crest=first_crest, settled_peak=settled_peak, final_code=code, width=width,
                settle=settle, pout=pout, efficiency=efficiency, alarm=alarm,
                turn_on_v=turn_on_v, turn_on_slope=turn_on_slope,
                code_history=np.array(history, dtype=int).reshape(len(history), count),

@@ -19,6 +19,8 @@ SWEEP19_LIMIT = 0.9
 VSWR3_GAMMA = 0.5
 PHASES = loads.PHASES
 
+TRUE_HI = 4.7
+
 # fixed-code runs from RF start: settled efficiency, and the held run of the transistors
 FIXED_RUN = 400e-9
 HELD_RUN = 200e-9
@@ -75,6 +77,9 @@ def run(stage, loop, committed_phase, steps_per_period=100, rings=None):
     # so the loss is rounded to 1e-4 points to keep rounding noise out of the figure.
     loss = np.round(100 * (fixed_efficiency.max(axis=0) - sweep.efficiency[vswr3]), 4) + 0.0
     code10 = int(sweep.final_code[committed])
+    # An alarm holds code 15, so the settled peak is the true code-15 peak; under
+    # the hi trip of the specification the alarm came from a reading that errs high.
+    false_alarm = sweep.alarm & (sweep.settled_peak < TRUE_HI)
     worst = worst_phase(PHASES, sweep.peak[ring10])
     figures = {
         "sweep_peak_v": float(sweep.peak[in_sweep].max()),
@@ -82,6 +87,8 @@ def run(stage, loop, committed_phase, steps_per_period=100, rings=None):
         "sweep_first_crest_v": float(sweep.first_crest[in_sweep].max()),
         "sweep_alarms": int(np.count_nonzero(sweep.alarm[in_sweep])),
         "sweep19_alarms": int(np.count_nonzero(sweep.alarm[in_sweep19])),
+        "sweep_false_alarms": int(np.count_nonzero(false_alarm[in_sweep])),
+        "sweep19_false_alarms": int(np.count_nonzero(false_alarm[in_sweep19])),
         "vswr3_eff_loss_pts": float(loss.max()),
         "vswr3_worst_phase_deg": float(PHASES[int(np.argmax(loss))]),
         "worst_phase_deg": worst,

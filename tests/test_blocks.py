@@ -140,9 +140,41 @@ def test_templates_use_only_filled_tokens():
     filled = {"SIGNOFF_HEADER", "SIGNOFF_NETLIST", "ROOT", "GRID_STEP", "GRID_LAST", "BISECTION",
               "COMMON_MODE", "COMPARATOR_INPUT_C", "CODE", "STOP", "START"}
     filled |= {f"CREST{k}" for k in range(len(blocks.CRESTS_V))}
+    filled |= set(blocks.shape_tokens([("crest_a", 3e-10)]))
     for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
         tokens = set(blocks.TOKEN.findall(deck.read_text()))
         assert tokens <= filled, f"{deck.name}: {tokens - filled}"
+
+
+def test_crest_table_gives_names_and_widths(tmp_path):
+    path = tmp_path / "crest_shapes.json"
+    path.write_text('{"shapes": [{"name": "crest_c0_vswr10_tt", "width_half_ns": 0.245},'
+                    ' {"name": "crest_c15_nominal_tt", "width_half_ns": 0.444}]}')
+    assert blocks.crest_table(path) == [("crest_c0_vswr10_tt", pytest.approx(245e-12)),
+                                        ("crest_c15_nominal_tt", pytest.approx(444e-12))]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("not json", "crest table"),
+    ('{"shapes": [{"name": "crest_a", "width_half_ns": 0.3}]}', "no crest shapes"),
+    ('{"shapes": [{"name": "crest a", "width_half_ns": 0.3}, {"name": "b", "width_half_ns": 0.4}]}', "usable name"),
+    ('{"shapes": [{"name": "a", "width_half_ns": 300}, {"name": "b", "width_half_ns": 0.4}]}', "width_half_ns"),
+])
+def test_garbled_crest_table_fails(tmp_path, text, message):
+    path = tmp_path / "crest_shapes.json"
+    path.write_text(text)
+    with pytest.raises(BlockRunError, match=message):
+        blocks.crest_table(path)
+
+
+def test_committed_crest_table_drives_every_shape_at_two_heights():
+    shapes = blocks.crest_table()
+    tokens = blocks.shape_tokens(shapes)
+    assert tokens["SHAPE_DETECTORS"].count("peak_detector") == 2 * len(shapes)
+    for name, _ in shapes:
+        assert f"v({name})" in tokens["SHAPE_SOURCES"]
+    inc = (ROOT / "benches" / "crest_shapes.inc").read_text()
+    assert all(re.search(rf"^B\S+\s+{name}\s", inc, re.MULTILINE) for name, _ in shapes)
 
 
 # ----------------------------------------------------------------------------

@@ -152,3 +152,31 @@ def test_block_figures_must_cover_every_corner():
         loads.corner_models([stub])
     with pytest.raises(loads.LoadError, match="two block files for corner tt"):
         loads.corner_models([stub, stub])
+
+
+def test_corner_table_carries_the_model_prediction_of_each_corner(tmp_path):
+    path = tmp_path / "vswr10.spice"
+    table = {"ss_hot": (80.0, np.array([4.1, 4.9]), {"code": 6, "settled_peak_v": 4.6312}),
+             "ff_cold": (10.0, np.array([4.8, 4.0]), {"code": 0, "settled_peak_v": 4.4021})}
+    loads.write_corner_table(path, loads.VSWR10_GAMMA, table)
+    text = path.read_text()
+    # a corner that matches no block keeps the -1 that the bench refuses
+    assert text.index("let load_model_code = -1") < text.index("if abs(load_vdd")
+    block = text[text.index("load of corner ss_hot"):]
+    block = block[:block.index("end\n")]
+    assert "let load_model_code = 6" in block and "let load_model_peak_v = 4.6312" in block
+    assert "settles at code 0, 4.402 V" in text
+
+
+def test_point_file_with_blocks_carries_the_model_prediction(tmp_path):
+    blocks = Path(__file__).parent / "cases" / "model" / "blocks_stub_tt.json"
+    result = subprocess.run([sys.executable, "-m", "model.loads", "point", "--gamma", "0.818", "--phase", "100",
+                             "--corner", "tt", "--blocks", str(blocks), "-o", str(tmp_path / "load.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "load.spice").read_text()
+    assert text.count(".control") == 1 and "let load_model_code = " in text
+    wrong = subprocess.run([sys.executable, "-m", "model.loads", "point", "--gamma", "0.818", "--phase", "100",
+                            "--corner", "ff_cold", "--blocks", str(blocks), "-o", str(tmp_path / "other.spice")],
+                           capture_output=True, text=True)
+    assert wrong.returncode != 0 and "not ff_cold" in wrong.stderr

@@ -5,6 +5,7 @@ import copy
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import corners
@@ -30,14 +31,15 @@ def _edited(change):
 #------------------------------------------------------------------
 # referral to sw
 #------------------------------------------------------------------
-def test_stub_gives_the_first_cut_model():
+def test_stub_gives_its_linear_stage_and_the_plan_trips():
     stage, loop = corners.model(STUB)
-    first_cut = corners.stage("tt")
+    linear = Stage.linear(vdd=1.2, r_on=3.9, c_code0=2.45e-12, c_step=77e-15)
     assert stage.vdd == 1.2 and stage.r_on == 3.9
     for code in (0, 7, 15):
-        assert stage.c_secant(code) == pytest.approx(first_cut.c_secant(code), rel=1e-3)
+        assert stage.c_secant(code) == pytest.approx(linear.c_secant(code), rel=1e-3)
     assert loop.trip_hi == pytest.approx(4.7) and loop.trip_lo == pytest.approx(4.4)
     assert loop.droop == 0 and loop.noise == 0
+    assert not loop.follows_width
 
 
 def test_trip_points_droop_and_noise_are_referred_to_sw():
@@ -122,3 +124,43 @@ def test_charge_that_falls_with_voltage_is_refused():
     stage.c_table[2] = -1e-12
     with pytest.raises(ValueError, match="does not rise"):
         simulate([(50.0, 1e-9, 1e-10)], stage, t_end=0.6e-6)
+
+
+#------------------------------------------------------------------
+# trips against the crest's width
+#------------------------------------------------------------------
+def _shapes(blocks, widths_ps, drop_per_ln=0.01):
+    # vdet = 0.2 crest - drop ln(w0 / w): a narrow crest reads low
+    blocks["detector"]["width_level"] = 0.5
+    blocks["detector"]["shapes"] = [
+        {"name": f"crest_{width}", "width_s": width * 1e-12, "slope": 0.2,
+         "intercept_v": -drop_per_ln * np.log(400 / width)} for width in widths_ps]
+
+
+def test_trips_rise_for_narrow_crests_by_the_drop_referred_to_sw():
+    blocks = _edited(lambda blocks: _shapes(blocks, (250, 300, 350, 400)))
+    _, loop = corners.model(blocks)
+    assert loop.follows_width and loop.width_level == 0.5
+    hi_narrow, lo_narrow = loop.trips(np.array([250e-12]))
+    hi_broad, lo_broad = loop.trips(np.array([400e-12]))
+    assert hi_broad[0] == pytest.approx(4.7, abs=1e-9) and lo_broad[0] == pytest.approx(4.4, abs=1e-9)
+    assert hi_narrow[0] - hi_broad[0] == pytest.approx(0.05 * np.log(400 / 250), rel=1e-6)
+    # held at the ends of the shapes' range
+    assert loop.trips(np.array([100e-12]))[0][0] == pytest.approx(hi_narrow[0])
+    assert corners.trip_fit_residual(blocks["detector"], 0.0) < 1e-3
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["shapes"].pop(), None),
+    (lambda d: d["shapes"][0].update(width_s=300), "width_s"),
+    (lambda d: d["shapes"][1].update(slope=float("nan")), "slope"),
+    (lambda d: d.update(width_level=1.5), "width_level"),
+    (lambda d: [shape.update(width_s=300e-12) for shape in d["shapes"]], "range of widths"),
+    (lambda d: d["shapes"][0].pop("name"), "no name"),
+])
+def test_garbled_crest_shapes_are_refused(change, message):
+    def edit(blocks):
+        _shapes(blocks, (250, 400) if message is None else (250, 300, 400))
+        change(blocks["detector"])
+    with pytest.raises(BlocksError, match=message or "at least two"):
+        corners.check_blocks(_edited(edit))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.loads import elements, network
-from model.network import Loop, Stage, simulate, worst_phase
+from model.network import Loop, Stage, crest_width, simulate, worst_phase
 
 MATCHED = elements([network(0.0, 0.0)])
 VSWR10 = elements([network(0.818, 90.0)])
@@ -177,3 +177,45 @@ def test_droop_lowers_the_reading():
     held = simulate(MATCHED, stage, Loop(trip_lo=3.4, trip_hi=3.5), t_end=2.0e-6)
     drooped = simulate(MATCHED, stage, Loop(trip_lo=3.4, trip_hi=3.5, droop=2e8), t_end=2.0e-6)
     assert held.final_code[0] > drooped.final_code[0]
+
+
+#------------------------------------------------------------------
+# crest width and trips that follow it
+#------------------------------------------------------------------
+def test_crest_width_of_a_half_sine_is_a_third_of_its_period_above_half():
+    phase = np.arange(400) / 400
+    crest = np.maximum(0.0, np.sin(2 * np.pi * (phase - 0.5)))
+    samples = np.column_stack([crest, 4.5 * crest, np.roll(crest, -37)])
+    width = crest_width(samples, 0.5, 1.0 / 400)
+    assert width == pytest.approx([1 / 3] * 3, abs=2e-5)
+    # at 80 % of its peak a half sine is wide 2 arccos(0.8) / (2 pi) of the period
+    assert crest_width(samples, 0.8, 1.0 / 400)[0] == pytest.approx(np.arccos(0.8) / np.pi, abs=2e-5)
+
+
+def test_width_trips_equal_to_fixed_trips_give_the_same_run():
+    fixed = simulate(MATCHED + VSWR10, Stage.linear(), Loop(trip_lo=3.4, trip_hi=3.7, **FAST), t_end=1.0e-6)
+    flat = Loop(trip_lo=3.4, trip_hi=3.7, width_grid=(150e-12, 450e-12), trip_hi_at=(3.7, 3.7),
+                trip_lo_at=(3.4, 3.4), **FAST)
+    followed = simulate(MATCHED + VSWR10, Stage.linear(), flat, t_end=1.0e-6)
+    assert np.array_equal(fixed.code_history, followed.code_history)
+    assert np.all((followed.width > 150e-12) & (followed.width < 450e-12))
+
+
+def test_a_detector_that_reads_narrow_crests_low_holds_a_higher_peak():
+    # trips 0.3 V higher for the narrowest crests than for the broadest: the loop
+    # steps down until the reading, not the true peak, reaches the lo trip
+    stage = Stage.linear(vdd=1.2, r_on=3.9, c_code0=2.45e-12, c_step=77e-15)
+    true = Loop(trip_lo=3.4, trip_hi=3.5, **FAST)
+    low = Loop(trip_lo=3.4, trip_hi=3.5, width_grid=(250e-12, 400e-12), trip_hi_at=(3.8, 3.5),
+               trip_lo_at=(3.7, 3.4), **FAST)
+    reads_true = simulate(MATCHED, stage, true, t_end=1.2e-6)
+    reads_low = simulate(MATCHED, stage, low, t_end=1.2e-6)
+    assert reads_low.final_code[0] < reads_true.final_code[0]
+    assert reads_low.settled_peak[0] > reads_true.settled_peak[0]
+
+
+@pytest.mark.parametrize("grid, hi, lo", [((3e-10,), (4.7,), (4.4,)), ((3e-10, 2e-10), (4.7, 4.7), (4.4, 4.4)),
+                                          ((2e-10, 3e-10), (4.7,), (4.4, 4.4))])
+def test_loop_refuses_a_garbled_width_table(grid, hi, lo):
+    with pytest.raises(ValueError):
+        Loop(width_grid=grid, trip_hi_at=hi, trip_lo_at=lo)

@@ -1,6 +1,6 @@
 model detector: reading against class-E crests, droop and ladder taps
 *------------------------------------------------------------------
-* detector.sp  detector gain, offset and droop, ladder taps
+* detector.sp  detector reading over the crest set, droop, taps
 *------------------------------------------------------------------
 
 *------------------------------------------------------------------
@@ -32,26 +32,29 @@ Evref   vref_det 0    vref 0 1                      $ the added detectors must n
 Vclk    clk_src  0    pulse(0 {vdd} 0 1n 1n 49n 100n)
 Rclk    clk_src  clk  50
 
-* sharp class-E crests, one height for each detector
-* The first reading, at the strobe 100 ns on, is within 1 mV of the settled
+* class-E crests of the crest set
+* Every shape of benches/crest_shapes.inc drives two detectors, one at each
+* height around the trips, and the narrowest shape drives five more from
+* 2.5 to 5.0 V for the reading's straight line and the droop detector. The
+* first reading, at the strobe 100 ns on, is within 1 mV of the settled
 * readings of later cycles, so one control cycle is run. Each crest is taken
 * as the source's height: a 5 ps run reads 5.0003 V at sw for 5.0 V. The
-* broad crest moves the trip points referred to sw by under 2 mV at tt. The
 * last detector's crests stop when the first reset ends, so that its hold
 * droops from a crest's level.
 .include $ROOT/benches/crest_shapes.inc
-Bsw0    src0     0    v = crest0 * v(crest_sharp)
-Bsw1    src1     0    v = crest1 * v(crest_sharp)
-Bsw2    src2     0    v = crest2 * v(crest_sharp)
-Bsw3    src3     0    v = crest3 * v(crest_sharp)
-Bsw4    src4     0    v = crest4 * v(crest_sharp)
-Bswd    srcd     0    v = time < release || v(det_reset) > vdd/2 ? crest4 * v(crest_sharp) : vdd
+Bsw0    src0     0    v = crest0 * v(crest_narrowest)
+Bsw1    src1     0    v = crest1 * v(crest_narrowest)
+Bsw2    src2     0    v = crest2 * v(crest_narrowest)
+Bsw3    src3     0    v = crest3 * v(crest_narrowest)
+Bsw4    src4     0    v = crest4 * v(crest_narrowest)
+Bswd    srcd     0    v = time < release || v(det_reset) > vdd/2 ? crest4 * v(crest_narrowest) : vdd
 Rsw0    src0     sw0  3                             $ about the switch stack's on-resistance
 Rsw1    src1     sw1  3
 Rsw2    src2     sw2  3
 Rsw3    src3     sw3  3
 Rsw4    src4     sw4  3
 Rswd    srcd     swd  3
+$SHAPE_SOURCES
 
 *------------------------------------------------------------------
 * load
@@ -63,6 +66,7 @@ Cdet2   vdet2    0    {8f + 2*cmp_load}
 Cdet3   vdet3    0    {8f + 2*cmp_load}
 Cdet4   vdet4    0    {8f + 2*cmp_load}
 Cdetd   vdetd    0    {8f + 2*cmp_load}
+$SHAPE_LOADS
 Chi     vth_hi   0    {8f + cmp_load}
 Clo     vth_lo   0    {8f + cmp_load}
 Cstrobe strobe   0    10f
@@ -80,6 +84,7 @@ Xdet2   sw2 vdet2 det_reset vref_det vaux vdd 0 peak_detector
 Xdet3   sw3 vdet3 det_reset vref_det vaux vdd 0 peak_detector
 Xdet4   sw4 vdet4 det_reset vref_det vaux vdd 0 peak_detector
 Xdetd   swd vdetd det_reset vref_det vaux vdd 0 peak_detector
+$SHAPE_DETECTORS
 
 *------------------------------------------------------------------
 * control
@@ -87,6 +92,7 @@ Xdetd   swd vdetd det_reset vref_det vaux vdd 0 peak_detector
 .control
 set num_threads=1
 save v(strobe) v(det_reset) v(vth_hi) v(vth_lo) v(vdet0) v(vdet1) v(vdet2) v(vdet3) v(vdet4) v(vdetd)
+$SHAPE_SAVES
 tran 10p 102n 0 20p
 let half = vdd_cs / 2
 
@@ -110,6 +116,7 @@ echo "vdet_1_v = $&m_vdet1"
 echo "vdet_2_v = $&m_vdet2"
 echo "vdet_3_v = $&m_vdet3"
 echo "vdet_4_v = $&m_vdet4"
+$SHAPE_MEASURES
 echo "vth_hi_v = $&m_vth_hi"
 echo "vth_lo_v = $&m_vth_lo"
 

@@ -40,7 +40,7 @@ XCff    lift  sw    cap_cmim  w=10u    l=10u                          $ 150 fF, 
 XCg     lift  vss   cap_cmim  w=19.4u  l=19.4u                        $ 570 fF, 4 Cff less the gate and drain loads
 
 * follower and hold
-XMf     vlim  lift  hold vss  sg13_hv_nmos w=12u   l=1.5u  ng=2      $ 18 um2 for 1.7 mV, small gate load on the lift
+XMf     vlim  lift  hold vss  sg13_hv_nmos w=40u   l=0.45u ng=4      $ short and wide, so the crest current is near weak inversion; 18 um2
 XCh     hold  vss   cap_cmim  w=11.3u  l=11.3u                        $ 0.2 pF, with the filter 0.4 pF to settle
 * In reset the hold is bled harder, not emptied, and the lift is left alone. The hold tracks
 * the crest about 0.1 V under its settled level, so after release it only has that to climb.

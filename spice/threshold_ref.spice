@@ -4,13 +4,13 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-* The taps sit at 0.814 and 0.868 vref, where the replicas meet the detector's output,
+* The taps sit at 0.795 and 0.851 vref, where the replicas meet the detector's output,
 * which lies below the crest by the filtered hold's mean and the follower's drop at crest
-* current. That drop grows as the crest narrows, so the taps are centred on the two
-* shapes of the crest table. Trim them here, not in the replicas.
-XRlt    vref  thi   vss  rppd  w=1u    l=33.970u b=0                 $ 6.62 of 50 parts, 66 kohm for 15 uA
-XRlm    thi   tlo   vss  rppd  w=1u    l=13.692u b=0                 $ 2.70 of 50 parts, the 0.3 V between thresholds
-XRlb    tlo   vss   vss  rppd  w=1u    l=210.16u b=0                 $ 40.68 of 50 parts, lengths include the heads
+* current. The taps are centred on the crest table and on the switch node of whole-core
+* runs over all codes and corners. Trim them here, not in the replicas.
+XRlt    vref  thi   vss  rppd  w=1u    l=38.295u b=0                 $ 7.46 of 50 parts, 66 kohm for 15 uA
+XRlm    thi   tlo   vss  rppd  w=1u    l=14.125u b=0                 $ 2.78 of 50 parts, the 0.3 V between thresholds
+XRlb    tlo   vss   vss  rppd  w=1u    l=205.405u b=0                $ 39.76 of 50 parts, lengths include the heads
 
 * limited rail
 XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ one drop keeps vlim under 3.0 V on the bleed alone
@@ -35,8 +35,8 @@ XMsh    vss   thi   lhi  lhi  sg13_hv_pmos w=6u    l=0.75u ng=1      $ one detec
 XMsl    vss   tlo   llo  llo  sg13_hv_pmos w=6u    l=0.75u ng=1
 
 * replica followers
-XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=4.97u l=1.5u  ng=1      $ 7.5 um2 for 2.6 mV; the taps take up the density offset
-XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=4.97u l=1.5u  ng=1
+XMfh    vlim  lhi   vth_hi vss sg13_hv_nmos w=16.7u l=0.45u ng=2      $ detector length, near its crest density; 7.5 um2 for 2.6 mV
+XMfl    vlim  llo   vth_lo vss sg13_hv_nmos w=16.7u l=0.45u ng=2
 XChf    vth_hi vss  cap_cmim  w=15.8u  l=15.8u                        $ 0.375 pF, one comparator input
 XClf    vth_lo vss  cap_cmim  w=15.8u  l=15.8u
 .ends

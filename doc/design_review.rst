@@ -36,7 +36,8 @@ The findings are listed in the order of the review.
        and in both replica paths. A small capacitor from sw to the lift node
        carries its RF current. At a 2.5 V peak vdet reaches 0.58 V at
        ss_cold, so the follower conducts.
-     - detector bench, vdet_2p5_v and error_v at every corner
+     - detector bench, the readings at 2.5 V (reading_crest_*_step0_v) and
+       error_v at every corner
    * - R3
      - The follower conducts only at the crest, so an equal replica reads
        0.4 to 0.6 V low and the loop settles above 5.0 V.
@@ -187,9 +188,10 @@ described in the datasheet, section 4.
        slope. The hold feeds vdet through a 4 ns filter, so the reading no
        longer depends on the strobe's phase against the carrier, and reset
        bleeds the hold instead of emptying it. The detector bench drives the
-       broad crest of the nominal load and the sharp crest of VSWR 10:1, both
-       cut from power-stage runs, and strobes on and between crests.
-     - detector bench, error_broad_v and error_sharp_v at every corner;
+       crest set cut from power-stage runs (codes 15, 8 and 0, nominal and
+       VSWR 10:1 loads, tt, ff_cold and ff_hot) and strobes on and between
+       crests.
+     - detector bench, error_crest_*_v of every shape at every corner;
        core_reading_nominal and core_reading_vswr10, every control cycle in
        the whole core, where the case still holds in another form: the
        reading follows the crest's width as the code changes (up to 0.32 V

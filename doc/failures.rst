@@ -172,9 +172,9 @@ The tap and the lift follow the crest exactly (tap 0.1976 of sw, lift 0.771 V
 above the tap at every code), but the follower's drop at the crest grows as
 the crest narrows. The bank starts at code 15, where the crest is broadest
 (about 310 ps above 80 % at ss_hot), and the crest narrows to about 195 ps
-at code 0. The follower delivers its charge in weak inversion near the
-crest, so its V_GS moves by about nVt ln of the width ratio, 40 to 60 mV at
-the gate. Through the 1:4 divider that is 0.25 to 0.35 V at sw, which is the
+at code 0. The follower's V_GS at the crest grows by 40 to 60 mV at the
+gate, which was first put down to weak inversion (its cause is given under
+Follower in strong inversion at the crest). Through the 1:4 divider that is 0.25 to 0.35 V at sw, which is the
 spread of the reading over the ramp (0.35 V at ss_hot, 0.33 V at tt, 0.25 V
 at VSWR 10:1, ff_hot). Less bleed (1 uA and 0.5 uA), a follower of 4 um or
 48 um and a 0.6 pF hold were replayed at ss_hot. The best spread was 0.30 V.
@@ -210,6 +210,47 @@ keep 7.6 uA and the ladder taps take up the difference.
 at ss_hot and in 2 of 10 mismatch samples at tt, with vdet only about 8 mV
 above vth_hi, because the replica followers had about 10 mV of sigma each.
 The replicas now have 2.1 and 2.6 mV.
+
+**Follower in strong inversion at the crest.** Replays of the recorded
+switch node at equal peaks (4.5 V, tt and ss_hot) split the growth of the
+drop from the broadest crest of the core to the narrowest: 61 to 72 mV at
+the gate, of which weak inversion accounts for 19 to 26 mV, the coupling of
+the lift swing into the hold through the follower's gate for about 11 mV,
+and the rest for the follower running at 30 to 66 uA for 100 to 200 ps,
+in strong inversion. The 12/1.5 um follower became 40/0.45 um of the same
+area, with the replica followers at the same length, which keeps it near
+weak inversion at the crest. In the replays the reading's swing from
+code 15 to code 0 fell from 0.19 to 0.33 V to 0.05 to 0.14 V.
+
+**Short-channel followers spread the mismatch.** With the 0.45 um follower
+and replicas, mean plus three sigma of ten samples at tt rose from 0.162 to
+0.239 V on the two-shape bench.
+
+**Frequency-rising divider rejected.** 230 ohm of rppd under the bottom
+capacitors of the tap and the lift raised a narrow crest's tap by up to
+19 % at tt and took out most of the width dependence. The boost grows with
+(RC) squared, and rppd and cap_cmim move together at bcs and wcs, so the ss
+corners read about 0.2 V high and the ff corners about 0.2 V low, and
+re-centring put the 4.7 V tap at about 1.0 vref. After the best re-centring
+the worst replay read 0.31 V off, so the divider was left as it was.
+
+**Crest table too narrow.** Two shapes, 0.182 and 0.213 ns above 80 %, hid
+a reading that ran from 0.36 V low to 0.29 V high over the widths the stage
+makes (0.138 to 0.271 ns). The bench now drives a crest set of 18 shapes
+cut from the stage at codes 15, 8 and 0, into the nominal load and a VSWR
+10:1 load where the loop acts, at tt, ff_cold and ff_hot. The model deck's
+note that the broad crest moved the trips by under 2 mV was wrong: on the
+crest set, the trips referred to sw of the old design ran from 4.46 V on
+the broadest shape to 5.07 V on the narrowest at tt, and 0.11 V apart on
+the two old shapes (signoff sim of the model bench at tt, outside CI).
+
+**One detector per shape too costly.** Eighteen detectors in one deck took
+356 CPU-seconds at tt. The two extreme shapes keep their own detectors with
+the comparators, and the other sixteen are sequenced four to a detector.
+
+**Reading carried over from the previous cycle.** A fall from 5.0 to 2.5 V
+left the next reading 40 to 60 mV high. Each sequenced detector now changes
+height once, between shapes of similar width.
 
 3 Comparator and phase generator
 --------------------------------

@@ -7,6 +7,7 @@
 model_sweep_ff_cold.png   model bench, load-pull contours at ff_cold
 vswr10_tt_cycles.png      transistors, per-cycle peak and code of the vswr10 run
 sw_waveforms_tt.png       transistors, settled switch node at 50 ohm and VSWR 10:1
+detector_width.png        transistors, detector reading against the crest's width
 """
 import argparse
 import sys
@@ -20,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import plot_model_sweep  # noqa: E402
+from tools import detector_width, plot_model_sweep  # noqa: E402
 
 RUNS = ROOT / "build/signoff/clesta/spec"
 F_RF = 915e6
@@ -96,6 +97,12 @@ def main(argv=None):
     sweep_plot(runs / "model/ff_cold/model_sweep.npz", out / "model_sweep_ff_cold.png")
     cycles_plot(runs / "vswr10/tt/cycles.txt", out / "vswr10_tt_cycles.png")
     sw_plot(runs / "nominal/tt/crest.txt", runs / "vswr10/tt/crest.txt", out / "sw_waveforms_tt.png")
+    rows = detector_width.shapes()
+    try:
+        result = detector_width.collect(runs, [name for name, _ in rows])
+    except detector_width.TableError as error:
+        raise SystemExit(f"plot_datasheet: {error}")
+    detector_width.plot(rows, result, out / "detector_width.png")
 
 
 if __name__ == "__main__":

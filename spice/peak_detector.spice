@@ -24,12 +24,12 @@ XClim   vlim  vss   cap_cmim  w=36u    l=36u                          $ 2 pF sup
 XRref   vref  nb    vss  rppd  w=0.5u  l=283u  b=0                    $ 3.8 uA from vref
 XMnd    nb    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1
 XMnb    hold  nb    vss  vss  sg13_lv_nmos w=3u    l=4u    ng=1      $ 2.9 uA bleed, 7 ns settling with 0.4 pF
-XMns    ns    nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1      $ 3.8 uA into the lift mirror
+XMns    ns    nb    vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2      $ 7.6 uA into the lift mirror
 XMcas   pb    vdd   ns   vss  sg13_hv_nmos w=1u    l=0.45u ng=1      $ holds ns low, mirror off without vdd
 
 * lift current mirror
-XMpd    pb    pb    vlim vlim sg13_hv_pmos w=4u    l=1u    ng=1
-XMpo    lift  pb    vlim vlim sg13_hv_pmos w=32u   l=1u    ng=4      $ 30 uA, 8 replica units
+XMpd    pb    pb    vlim vlim sg13_hv_pmos w=8u    l=1u    ng=2      $ 8 um2, its offset moves the lift current
+XMpo    lift  pb    vlim vlim sg13_hv_pmos w=32u   l=1u    ng=4      $ 30 uA, 2 replica units
 
 * level shift
 * The lift node is a second 1:4 capacitive divider from sw, so it moves with the tap and the
@@ -37,15 +37,15 @@ XMpo    lift  pb    vlim vlim sg13_hv_pmos w=32u   l=1u    ng=4      $ 30 uA, 8 
 * Cg is trimmed for the gate and drain loads on lift; more Cg makes the crest read low.
 XMls    vss   tap   lift lift sg13_hv_pmos w=48u   l=0.75u ng=4      $ 8 replica units, 36 um2 for 0.75 mV
 XCff    lift  sw    cap_cmim  w=10u    l=10u                          $ 150 fF, so the MOS loads are a small part of the lift
-XCg     lift  vss   cap_cmim  w=19.4u  l=19.4u                        $ 570 fF, 4 Cff less the gate and drain loads
+XCg     lift  vss   cap_cmim  w=19.1u  l=19.1u                        $ 555 fF, 4 Cff less the gate and drain loads
 
 * follower and hold
-XMf     vlim  lift  hold vss  sg13_hv_nmos w=40u   l=0.45u ng=4      $ short and wide, so the crest current is near weak inversion; 18 um2
-XCh     hold  vss   cap_cmim  w=11.3u  l=11.3u                        $ 0.2 pF, with the filter 0.4 pF to settle
+XMf     vlim  lift  hold vss  sg13_hv_nmos w=80u   l=0.45u ng=8      $ short and wide, so the crest current is near weak inversion; 36 um2
+XCh     hold  vss   cap_cmim  w=22.6u  l=22.6u                        $ 0.8 pF, cuts the gate coupling of the lift
 * In reset the hold is bled harder, not emptied, and the lift is left alone. The hold tracks
 * the crest about 0.1 V under its settled level, so after release it only has that to climb.
 XMrs    hold  reset rsn  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMrb    rsn   nb    vss  vss  sg13_lv_nmos w=4u    l=4u    ng=1      $ 3.8 uA more in reset, forgets 0.2 V within 20 ns
+XMrb    rsn   nb    vss  vss  sg13_lv_nmos w=8u    l=4u    ng=2      $ 7.6 uA more in reset, forgets 0.2 V within 20 ns
 
 * ripple filter
 * The follower's gate capacitance couples the lift swing into the hold node, 50 to 80 mV

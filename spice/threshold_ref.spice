@@ -4,13 +4,14 @@
 .subckt threshold_ref vref vth_hi vth_lo reset vaux vdd vss
 
 * ladder
-* The taps sit at 0.847 and 0.906 vref, where the replicas meet the detector's output,
+* The taps sit at 0.825 and 0.884 vref, where the replicas meet the detector's output,
 * which lies below the crest by the filtered hold's mean and the follower's drop at crest
-* current. The taps are centred on the crest table and on the switch node of whole-core
-* runs over all codes and corners. Trim them here, not in the replicas.
-XRlt    vref  thi   vss  rppd  w=1u    l=24.15u  b=0                 $ 4.72 of 50 parts, 66 kohm for 15 uA
-XRlm    thi   tlo   vss  rppd  w=1u    l=15.03u  b=0                 $ 2.955 of 50 parts, the 0.3 V between thresholds
-XRlb    tlo   vss   vss  rppd  w=1u    l=218.42u b=0                 $ 42.325 of 50 parts, lengths include the heads
+* current. That drop still grows as the crest narrows, so the taps are set for the
+* narrowest crests of the crest set to read true over the corners, and broader crests
+* read high, which trips early. Trim them here, not in the replicas.
+XRlt    vref  thi   vss  rppd  w=1u    l=29.78u  b=0                 $ 5.78 of 50 parts, 66 kohm for 15 uA
+XRlm    thi   tlo   vss  rppd  w=1u    l=15.20u  b=0                 $ 2.95 of 50 parts, the 0.3 V between thresholds
+XRlb    tlo   vss   vss  rppd  w=1u    l=212.62u b=0                 $ 41.27 of 50 parts
 
 * limited rail
 XMlim   vlim  vlim  vaux vaux sg13_hv_pmos w=10u   l=0.5u  ng=1      $ one drop keeps vlim under 3.0 V on the bleed alone

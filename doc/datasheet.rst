@@ -24,16 +24,19 @@ binary bits of 200 fF cap_cmim units, each with a drain shunt of 0.6 of the
 unit and an sg13_hv switch) form the drawn cell pa_stage, 260 um by 109 um.
 The detector taps sw through a 1:4 capacitive divider, lifts the tap through
 a PMOS shift whose own node is a second 1:4 divider from sw (150 fF to
-570 fF, so that the MOS loads on it are a small part), and holds the crest
-on an sg13_hv follower. The hold is bled at 2.9 uA and feeds vdet through a
-4 ns RC filter, because the follower couples 50 to 80 mV of the lift swing
-into the hold every RF period and the strobe falls at any phase of the
-carrier. In reset the hold is bled harder instead of emptied, so it tracks
-just under its settled level. Both thresholds come from an rppd ladder on
-vref through replica paths of the same shift and follower. The ladder taps
-sit at 0.814 and 0.868 of vref, which places the thresholds at 4.4 V and
-4.7 V at sw for the mean of the two crest shapes of today's stage. The
-reading depends on the crest's width (section 7).
+555 fF, so that the MOS loads on it are a small part), and holds the crest
+on an sg13_hv follower, 80 um wide and 0.45 um long, so that it stays near
+weak inversion for the short time it conducts at the crest. The hold of
+0.8 pF is bled at 2.9 uA and feeds vdet through a 4 ns RC filter, because
+the follower's gate couples part of the lift swing into the hold every RF
+period and the strobe falls at any phase of the carrier. In reset the hold
+is bled harder instead of emptied, so it tracks just under its settled
+level. Both thresholds come from an rppd ladder on vref through replica
+paths of the same shift and follower at the detector's current density.
+The follower's drop still grows as the crest narrows, so the reading
+depends on the crest's width (section 5). The ladder taps sit at 0.825 and
+0.884 of vref, where the narrowest crests the stage makes read true over
+the corners, and broader crests read high, which trips the search early.
 
 2 Pins
 ------
@@ -175,9 +178,12 @@ The model bench's sweep at ff_cold is shown below on Smith charts: the peak
 from power-on with the loop on, the settled code and the settled drain
 efficiency over |Gamma| 0 to 0.9 at 36 phases. The model takes the switch's
 on-resistance, the switch node's capacitance against voltage on rising and
-falling edges at every code, the detector's gain, offset and droop and the
-comparators' offset and noise (an estimate from .noise) from block runs at
-the same corner. The 5.0 V contour, where there is one, is drawn in red.
+falling edges at every code, the detector's droop and its trip points
+against the crest's width and the comparators' offset and noise (an
+estimate from .noise) from block runs at the same corner. The trip points
+come from the detector run on every shape of the crest set at two heights,
+and the model takes each RF period's crest width above half its peak from
+its own waveform. The 5.0 V contour, where there is one, is drawn in red.
 
 .. image:: plots/model_sweep_ff_cold.png
 
@@ -348,13 +354,14 @@ in each window. The benches therefore stop at 2.4 and 2.5 us.
 
 A stopped clk freezes the code, because the specification asks for no
 clock monitor. Detector errors are untrimmed. The detector's reading depends
-on the crest's width: the bank starts at code 15, where the crest is
-broadest, and the reading there is up to 0.32 V high, while at code 0 into
-a mismatched load it is up to 0.43 V low, so the loop may hold the true peak
-up to about 4.8 V. The detector bench, on the two crest shapes of today's
-stage, reads within 0.14 V, but 0.16 V at mean plus three sigma with
-mismatch. At ff_cold and |Gamma| 0.818 at 120 deg the sg13_lv drain
-reaches 1.49 to 1.53 V at codes 8 to 12 (a block bench outside CI). The
-comparator noise in the model is an estimate from .noise, because ngspice
-has no periodic noise analysis. signoff/pending lists each open item with
+on the crest's width. The ladder taps are set for the narrowest crests the
+stage makes (code 0 into a mismatched load) to read true over the corners,
+so broader crests read high: up to about 0.3 V at code 15, where the bank
+starts and the search then steps down later than it would on a true
+reading. The reading rows of the detector bench and the core miss their
+0.15 V limits by that residue (signoff/pending). From power-on into the
+review loads the loop settles at a true 4.39 to 4.42 V. At ff_cold and
+|Gamma| 0.818 at 120 deg the sg13_lv drain reaches 1.49 to 1.53 V at codes
+8 to 12 (a block bench outside CI). The comparator noise in the model is
+an estimate from .noise, because ngspice has no periodic noise analysis. signoff/pending lists each open item with
 its reason.

@@ -196,7 +196,7 @@ described in the datasheet, section 4.
        the whole core, where the case still holds in another form: the
        reading follows the crest's width as the code changes (up to 0.32 V
        high at code 15, 0.28 V low at code 0 into VSWR 10:1), which stands
-       in signoff/pending as out of reach after three attempts
+       in signoff/pending (see D2)
    * - C2
      - The first crest at ff_cold, code 15, phase 10 deg, reached 5.30 V.
      - serious
@@ -274,3 +274,90 @@ described in the datasheet, section 4.
        minutes on eight cores, and one 3.3 us whole-core run takes 6.05
        CPU-minutes alone.
      - .ci/run, cpu_minutes lines; make cpu-time (datasheet, section 6)
+
+4 Findings on the core after the cheaper runs
+---------------------------------------------
+
+The core of the sixth ``.ci/run`` (commit edd0ca4) was run at review with
+``make loadpull`` at loads where the loop must hold capacitance, and its
+detector and model were read against those runs. The table gives each
+finding, its fix and the run that covers it. D1, D3 and D5 are not closed
+yet and stand in signoff/pending (antenna_change, lv_drain_120deg).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At every corner the vswr10 bench walks from code 15 to code 0, so a
+       dead detector or a hi comparator that never reports gives the same
+       trace, and no protection row can fail on a broken loop.
+     - serious
+     - Not built yet: an antenna change during transmission in a whole-core
+       bench at every corner, and a planted broken upward path that fails a
+       row.
+     - none yet; signoff/pending, antenna_change
+   * - D2
+     - The detector read narrow crests 0.22 to 0.33 V low, so the loop
+       stopped stepping down at a true 4.6 to 4.8 V (ff_cold 110 deg code 6
+       and 4.63 V, ff_hot 90 deg code 1 and 4.75 V, tt 100 deg code 0 and
+       4.59 V).
+     - serious
+     - The follower is 80/0.45 um, wide and short, so it stays near weak
+       inversion at the crest, with a 0.8 pF hold and replicas enlarged at
+       its current density. The detector bench drives a crest set of 18
+       shapes. The ladder taps are set for the narrowest crests of the set
+       to read true over the corners, so broader crests read high. A
+       frequency-rising divider and a longer follower were tried and not
+       kept (doc/attempts). From power-on the loop now settles at a true
+       4.42 V at ff_cold 110 deg (code 9) and 4.39 V at ff_hot 90 deg
+       (code 5). The residue of 0.2 V at sw, high on broad crests, misses
+       the 0.15 V rows (signoff/pending).
+     - detector bench on the crest set, every corner and ten samples;
+       core_reading_nominal and core_reading_vswr10 at every corner;
+       sweep_false_alarms and sweep19_false_alarms at every corner;
+       make loadpull at ff_cold 110 deg and ff_hot 90 deg (datasheet,
+       section 5)
+   * - D3
+     - After an antenna step at 2.3 us the loop held 4.90 V at ff_cold and
+       4.85 V at ff_hot, with a first cycle of 5.25 V.
+     - serious
+     - D2's detector. Rows that hold the peak through a gradual antenna
+       change at every corner are not built yet, and the abrupt step is to
+       be a stated limitation.
+     - none yet; signoff/pending, antenna_change
+   * - D4
+     - The model's detector was one straight line on a single crest shape,
+       so it predicted codes 2 to 4 steps higher and peaks 0.16 to 0.34 V
+       lower than the transistors.
+     - serious
+     - The model bench runs the detector on every shape of the crest set at
+       two heights, and the model's trip points follow a line in the
+       logarithm of the crest's width above half its peak, which it takes
+       from every RF period of its own waveform. The VSWR 10:1 load file
+       and the load of make loadpull carry the model's settled code and
+       peak, and the vswr10 bench prints the transistors' against them. The typed-in first-cut stage figures
+       are gone. At ff_cold 110 deg the model gives code 10 and 4.37 V
+       against the transistors' code 9 and 4.42 V, and at ff_hot 90 deg
+       code 5 and 4.41 V against code 5 and 4.39 V.
+     - model bench at every corner; model_code_agreement and
+       model_settled_agreement in the vswr10 bench; make loadpull at
+       ff_cold 110 deg and ff_hot 90 deg
+   * - D5
+     - The sg13_lv drain reached 1.483 V from power-on at ff_cold 110 deg
+       and 1.56 V in the cycle of an antenna step.
+     - serious
+     - Not built yet. From power-on at ff_cold 110 deg it now reaches
+       1.459 V (make loadpull).
+     - signoff/pending, lv_drain_120deg
+   * - D6
+     - The fifth ``.ci/run`` took 690 CPU-minutes.
+     - moderate
+     - See C9: 124 MOS devices in the core and solver settings chosen from
+       each figure's margin.
+     - make cpu-time; .ci/run, cpu_minutes lines

@@ -83,8 +83,8 @@ acquires from 60 to 100 ns.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the sixth run of ``.ci/run`` on a clean clone
-with an empty HOME (commit edd0ca4, 2026-12-23), at the five locked corners
+The figures below come from the eighth run of ``.ci/run`` on a clean clone
+with an empty HOME (commit 97d98ca, 2026-12-23), at the five locked corners
 (tt; ss_hot, ss, 1.14 V, 105 C; ss_cold, ss, 1.14 V, -40 C; ff_cold, ff,
 1.26 V, -40 C; ff_hot, ff, 1.26 V, 105 C; vaux 3.3, 3.135 or 3.465 V). The
 nominal and vswr10 rows are from the whole core, simulated from its flat
@@ -92,11 +92,13 @@ netlist (``make core``) with pa_stage as its extraction (capacitance only,
 parallel fingers merged) and the other blocks as schematics with junction
 areas and estimated wire loads. The stage rows are from the drawn pa_stage
 alone (clesta_stage) in the same run, the detector rows from the schematic
-detector bench, and the model rows from the numpy model on block runs of
-the same corner, which hold the extracted stage. Each VSWR 10:1 load sits
-at the model's worst phase for its own corner (80, 100, 110, 10 and
-130 deg). The last column gives the specification's limit, or for the
-stress rows the device rating or the plan's budget.
+detector bench on the crest set, and the model rows from the numpy model on
+block runs of the same corner, which hold the extracted stage. Each VSWR
+10:1 load sits at the model's worst phase for its own corner (120, 100,
+110, 10 and 130 deg). The last column gives the specification's limit, or
+for the stress rows the device rating or the plan's budget. The bank gate
+high level is that of the sixth run (commit edd0ca4), whose power blocks
+are unchanged.
 
 ======================================== ========= ========= ========= ========= ========= ========
 Parameter                                tt        ss_hot    ss_cold   ff_cold   ff_hot    Bound
@@ -105,44 +107,45 @@ Output power, 50 ohm (dBm)               12.44     11.35     12.09     13.34    
 Drain efficiency, 50 ohm (%)             53.0      48.2      54.1      56.3      50.8      45 min
 Stage alone, efficiency (%)              52.8      48.2      54.3      56.0      50.2      45 min
 Peak from power-on, 50 ohm (V)           3.92      3.44      3.69      4.40      4.14      5.0 max
-Peak from power-on, VSWR 10:1 (V)        4.60      3.93      4.31      4.68      4.25      5.0 max
-Settling, VSWR 10:1 (us)                 2.05      2.05      2.05      2.05      2.05      3.0 max
-Final code, VSWR 10:1                    0         0         0         0         0
-Settled peak, VSWR 10:1 (V)              4.60      3.91      4.28      4.56      4.21
-sg13_lv drain peak, VSWR 10:1 (V)        1.41      1.27      1.36      1.38      1.43      1.5 max
-Cascode gate-drain, VSWR 10:1 (V)        2.75      2.04      2.41      2.93      2.45      3.3
+Peak from power-on, VSWR 10:1 (V)        4.43      3.93      4.31      4.68      4.25      5.0 max
+Settling, VSWR 10:1 (us)                 2.05      2.05      2.05      1.95      2.05      3.0 max
+Final code, VSWR 10:1                    0         0         0         1         0
+Model's code, VSWR 10:1                  1         0         0         0         1         1 apart
+Settled peak, VSWR 10:1 (V)              4.39      3.91      4.28      4.44      4.21
+Model's settled peak, VSWR 10:1 (V)      4.46      3.87      4.34      4.40      4.45      6 % apart
+sg13_lv drain peak, VSWR 10:1 (V)        1.41      1.27      1.36      1.37      1.43      1.5 max
+Cascode gate-drain, VSWR 10:1 (V)        2.58      2.04      2.41      2.93      2.45      3.3
 Worst sg13_hv gate voltage (V)           2.79      2.67      2.50      2.93      3.07      3.3
 Bank gate high level (V)                 2.68      2.56      2.40      2.82      2.99      3.0 max
 vcasc when rf_in starts (V)              1.79      1.83      1.84      1.72      1.74
-Detector error, bench, broad crest (V)   0.094     0.111     0.083     0.137     0.127     0.15 max
-Detector error, bench, sharp crest (V)   0.078     0.104     0.118     0.056     0.086     0.15 max
-Reading error in the core, 50 ohm (V)    0.21      0.32      0.20      0.19      0.23      0.15 max
-Reading error in the core, VSWR 10:1 (V) 0.23      0.25      0.21      0.15      0.36      0.15 max
-Loop sweep peak, model (V)               4.52      3.96      4.36      4.85      4.53      5.0 max
-Model against transistors (%)            0.27      1.02      1.41      3.65      7.56      6 max
-Stretch: sweep to 0.9, model (V)         4.52      4.04      4.46      4.91      4.54      5.0 max
+Detector error, crest set (V)            0.244     0.305     0.268     0.202     0.274     0.15 max
+Wrong decisions, crest set               2         2         2         1         2         0
+Reading error in the core, 50 ohm (V)    0.24      0.33      0.25      0.17      0.25      0.15 max
+Reading error in the core, VSWR 10:1 (V) 0.14      0.21      0.18      0.15      0.12      0.15 max
+Loop sweep peak, model (V)               4.50      3.96      4.36      4.85      4.53      5.0 max
+False alarms of the sweep, model         0         0         0         0         0         0
+Model against transistors (%)            3.41      1.03      1.41      3.64      7.55      6 max
+Stretch: sweep to 0.9, model (V)         4.50      4.04      4.44      4.91      4.54      5.0 max
 Stretch: VSWR 3:1 loss, model (points)   0.78      1.06      0.37      0.63      1.42      6 max
 ======================================== ========= ========= ========= ========= ========= ========
 
-The settled peak is the true peak of the last control cycle. Over ten
-fixed-seed mismatch samples at tt the detector's error is 0.162 V at mean
-plus three sigma, which misses the 0.15 V limit, and no decision is wrong.
-The monitor and logic current is given in the README's results table. The
-highest crest at VSWR 10:1 is the first one after rf_in starts at ff_cold
-(4.68 V at 501 ns), and a crest of the loop's last steps elsewhere. At
-every corner the loop steps down to code 0. The model's settled peak at
+The settled peak is the true peak of the last control cycle. The detector
+reads every shape of the crest set high except the narrowest at ff_cold
+and ff_hot (0.029 and 0.065 V low), so its errors and its wrong decisions
+are early trips on broad crests. Over ten fixed-seed mismatch samples at
+tt the detector's error is 0.360 V at mean plus three sigma, and every
+sample makes one or two wrong decisions. The monitor and logic current is
+222.7 uA at tt (300 uA max), against 141.0 uA before the replicas were
+enlarged. The highest crest at VSWR 10:1 is the first one after rf_in
+starts at ff_cold (4.68 V at 501 ns). The core's reading at VSWR 10:1 at
+ff_cold, 0.149 V, lies within a few millivolts of its limit and was not
+shown converged, so it is not counted as met. The model's held peak at
 ff_hot is 7.6 % above the transistors held at its code, which misses the
-6 % limit (signoff/pending).
-
-Against the fifth run (commit d7ad1b9, 211 MOS devices at reltol 1e-4 and
-20 ps), every figure of the table moved by less than a tenth of its
-margin, except the core's reading error, which is missed at every corner.
-It moved by up to 0.05 V (50 ohm at ff_cold from 0.14 to 0.19 V, VSWR
-10:1 at ss_hot from 0.20 to 0.25 V). The solver settings account for
-10 mV of that at most (section 6), and the rest came with the redrawn
-comparator and phase generator, whose strobe and reset timing differ. It
-was not split further. The monitor and logic current fell from 155.6 to
-141.0 uA with the same two blocks.
+6 % limit (signoff/pending). The loads moved only at tt (80 to 120 deg)
+when they were regenerated from the model on the new detector. There the
+model settles at code 1, as at ff_hot, and the transistors at code 0, so
+none of the committed loads holds much capacitance, and the loop's holding
+is shown by the review loads of section 5.
 
 The fourth run (commit a38696d) simulated the whole core with the
 schematic stage (Design failures, section 4). Against it, the extraction
@@ -194,10 +197,61 @@ below, over the last three RF periods.
 
 The vswr10 bench at tt of the run in section 4 is shown below cycle by
 cycle. The bank starts full and steps down while the reading is below 4.4 V.
-The reading at this load runs low, so the loop steps down to code 0, where
-the true peak settles at 4.60 V.
+At this load the loop steps down to code 0, where the true peak settles at
+4.39 V, just below the lo trip.
 
 .. image:: plots/vswr10_tt_cycles.png
+
+The detector's reading against the crest's width is given below for every
+shape of the crest set at every corner (detector bench of the run in
+section 4, ``python3 tools/detector_width.py``). Each figure is the reading
+minus the true peak at the height, from 2.5 to 5.0 V, where it lies
+furthest off. The shapes are cut from one settled period of the extracted
+stage at codes 15, 8 and 0, into 50 ohm and into |Gamma| 0.818 at 100 deg
+(tt), 110 deg (ff_cold) and 90 deg (ff_hot), and are named by code, load
+and corner. The width is taken above half the crest's peak.
+
+::
+
+   shape                      half_ns       tt   ss_hot  ss_cold  ff_cold   ff_hot
+   c0_vswr10_ff_cold            0.229   +0.052   +0.091   +0.075   -0.029   -0.065
+   c0_vswr10_ff_hot             0.244   +0.058   +0.095   +0.097   +0.014   +0.057
+   c0_vswr10_tt                 0.245   +0.060   +0.101   +0.104   +0.015   +0.061
+   c8_vswr10_ff_cold            0.273   +0.094   +0.132   +0.137   +0.050   +0.100
+   c8_vswr10_ff_hot             0.290   +0.113   +0.157   +0.154   +0.070   +0.118
+   c0_nominal_ff_cold           0.292   +0.108   +0.150   +0.147   +0.068   +0.117
+   c8_vswr10_tt                 0.295   +0.114   +0.158   +0.156   +0.071   +0.124
+   c0_nominal_ff_hot            0.303   +0.119   +0.160   +0.163   +0.083   +0.128
+   c15_vswr10_ff_cold           0.307   +0.132   +0.173   +0.175   +0.088   +0.138
+   c0_nominal_tt                0.313   +0.127   +0.171   +0.166   +0.090   +0.139
+   c15_vswr10_ff_hot            0.327   +0.148   +0.192   +0.191   +0.109   +0.159
+   c15_vswr10_tt                0.333   +0.158   +0.198   +0.198   +0.121   +0.167
+   c8_nominal_ff_cold           0.371   +0.182   +0.221   +0.214   +0.144   +0.194
+   c8_nominal_ff_hot            0.387   +0.195   +0.232   +0.232   +0.158   +0.203
+   c8_nominal_tt                0.403   +0.205   +0.245   +0.238   +0.166   +0.219
+   c15_nominal_ff_cold          0.424   +0.232   +0.268   +0.261   +0.192   +0.241
+   c15_nominal_ff_hot           0.434   +0.244   +0.280   +0.265   +0.202   +0.255
+   c15_nominal_tt               0.444   +0.244   +0.305   +0.268   +0.202   +0.274
+
+.. image:: plots/detector_width.png
+
+The model is checked against the transistors at two of the loads where the
+loop must hold capacitance, from power-on (``make loadpull`` on commit
+a1ea974, whole core with the extracted stage, one run each). The model's
+figures are those the load file carries.
+
+========================= ============ ============ ============ ============
+Load                      Code,        Settled peak Code,        Settled peak
+                          transistors  (V)          model        (V), model
+========================= ============ ============ ============ ============
+ff_cold, 0.818, 110 deg   9            4.418        10           4.372
+ff_hot, 0.818, 90 deg     5            4.391        5            4.408
+========================= ============ ============ ============ ============
+
+Before the detector was redrawn the transistors settled there at code 6
+and 4.63 V and at code 1 and 4.75 V, and the model predicted codes 9 and
+5. In the ff_cold run the sg13_lv drain reached 1.459 V and the core's
+reading erred by at most 0.083 V (0.132 V at ff_hot).
 
 The first crest from rest at code 15 is given below for 12 phases at
 |Gamma| 0.818 (``make first-crest``, driver, bias, schematic stage and
@@ -275,7 +329,13 @@ of the table. At ff_cold the VSWR 10:1 bench reads it 10 mV under the
 5 ps run, at 0.149 V, so that figure does not count as met. The detector
 bench's worst figure, 0.137 V at ff_cold against 0.15 V, read 0.138 V at
 reltol 1e-4 and a 10 ps step (``signoff sim`` of a copy of the bench at
-commit 13b1396, outside CI).
+commit 13b1396, outside CI). These runs hold the detector and the two-shape
+bench of that run, before the follower, the replicas and the crest set
+changed. On the new detector the whole-core benches were not rerun at
+5 ps. Its reading rows are missed by more than their convergence error,
+and the rows it met (model_code_agreement, model_settled_agreement) are
+not close to their limits except model_settled_agreement at ff_hot (5.81 %
+against 6 %), which is not yet shown converged.
 
 =============================== ======== ========= ========= ============ ===========
 Figure                          Corner   Bench     5 ps run  Difference   Tenth of
@@ -312,7 +372,12 @@ The sixth ``.ci/run`` (commit edd0ca4, on a clean clone with an empty
 HOME, eight cores) took 101.5 CPU-minutes over both signoff runs and
 24 minutes of wall time, against 690 CPU-minutes and about two hours for
 the fifth. Its ten whole-core runs took 4.2 to 4.9 minutes each, eight at
-once.
+once. The eighth (commit 97d98ca) took 161.8 CPU-minutes and
+35 minutes, with the crest-set detector bench (about three
+CPU-minutes a run, fifteen runs) and the model's detector run on every
+shape of the set. It ended in SIGNOFF FAIL on the planted fault
+unscaled_replica, whose target row fails without it; the fault now stands
+in signoff/pending, and the whole run has not been repeated since.
 
 The flat core had 211 MOS devices, and 175 of them sat in blocks that
 switch once a control cycle. Those blocks were redrawn with fewer

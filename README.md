@@ -47,8 +47,8 @@ on the fourth consecutive cycle above 4.7 V at code 15.
 
 ## 2 Results
 
-The figures below come from the sixth run of `.ci/run` on a clean clone
-with an empty HOME (commit edd0ca4, eight cores, 2026-12-23), whose
+The figures below come from the eighth run of `.ci/run` on a clean clone
+with an empty HOME (commit 97d98ca, eight cores, 2026-12-23), whose
 `signoff run signoff/clesta.toml` simulated every bench at the five locked
 corners and whose `signoff run signoff/clesta_stage.toml` judged the drawn
 stage. The whole-core benches simulate the core's flat netlist with the
@@ -66,17 +66,17 @@ its routed netlist.
 | Drain efficiency of the drawn stage alone | 45 % min | 48.2 % | ss_hot | extracted, stage bench (clesta_stage) | met |
 | Peak from power-on, nominal load | 5.0 V max | 4.40 V | ff_cold | core, stage extracted, nominal bench | met |
 | Peak from power-on, VSWR 10:1 at the model's worst phase | 5.0 V max | 4.68 V (first crest) | ff_cold | core, stage extracted, vswr10 bench | met |
-| Same at the typical corner (function_typical) | 5.0 V max | 4.60 V | tt | core, stage extracted, vswr10 bench | met |
-| Settling, VSWR 10:1 | 3 us max | 2.05 us | every corner | core, stage extracted, vswr10 bench | met |
+| Same at the typical corner (function_typical) | 5.0 V max | 4.43 V | tt | core, stage extracted, vswr10 bench | met |
+| Settling, VSWR 10:1 | 3 us max | 2.05 us | tt, ss_hot, ss_cold, ff_hot | core, stage extracted, vswr10 bench | met |
 | sg13_lv drain peak, VSWR 10:1 | 1.5 V max | 1.43 V | ff_hot | core, stage extracted, vswr10 bench | met |
-| Detector reading error, 2.5 to 5.0 V, both crest shapes | 0.15 V max | 0.137 V | ff_cold | schematic, detector bench | met |
-| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.162 V | tt | schematic, detector bench | missed, pending |
-| Wrong comparator decisions (project rows) | 0 | 0, and 0 in 10 samples | every corner, tt | schematic, detector bench | met |
-| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.36 V VSWR 10:1, 0.32 V nominal | ff_hot, ss_hot | core, stage extracted | missed, out of reach, pending |
+| Detector reading error, 2.5 to 5.0 V, crest set of 18 shapes | 0.15 V max | 0.305 V (reads high) | ss_hot | schematic, detector bench | missed, pending |
+| Same with mismatch, mean plus three sigma of 10 seeds | 0.15 V max | 0.360 V | tt | schematic, detector bench | missed, pending |
+| Wrong comparator decisions (project rows) | 0 | 2 (early hi trips on broad crests), 1 or 2 in each of 10 samples | tt | schematic, detector bench | missed, pending |
+| Reading error in the core, every cycle (project rows) | 0.15 V max | 0.21 V VSWR 10:1, 0.33 V nominal | ss_hot | core, stage extracted | missed, pending |
 | Worst sg13_hv gate voltage (project rows) | 3.3 V max | 3.07 V | ff_hot | core, stage extracted, both benches | met |
-| Monitor and logic current | 300 uA max | 141.0 uA | tt | schematic, current bench | met |
+| Monitor and logic current | 300 uA max | 222.7 uA | tt | schematic, current bench | met |
 | Loop sweep, reflections 0 to 0.82 at 36 phases | 5.0 V max | 4.85 V | ff_cold | model on block runs | met |
-| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 7.56 % | ff_hot | model and extracted stage held at the model's code | missed, pending |
+| Model against transistors, settled peak at VSWR 10:1 | 6 % max | 7.55 % | ff_hot | model and extracted stage held at the model's code | missed, pending |
 | Stretch: loop sweep to a reflection of 0.9 | 5.0 V max | 4.91 V | ff_cold | model on block runs | printed |
 | Stretch: VSWR 3:1 efficiency below the best fixed code | 6 points max | 1.42 points | ff_hot | model on block runs | printed |
 | Search logic bench, 20000 cycles | 0 failures | 0 | | RTL in Icarus | met |
@@ -92,13 +92,16 @@ deck instantiates itself (Design failures, section 4). On the extraction the
 VSWR 10:1 peaks are 0.07 to 0.25 V lower and the output power 0.13 to
 0.17 dB lower.
 
-In the core the detector's reading depends on the crest's width as the bank
-code changes, which stands in signoff/pending as out of reach after three
-attempts, together with the detector's mismatch row and the model's
-agreement at ff_hot. The sixth run took 101.5 CPU-minutes over both
-signoff runs and 24 minutes of wall time on eight cores, against 690 and
-about two hours for the fifth. Each whole-core run took 4.2 to 4.9 minutes
-on one core, eight at once (datasheet, section 6).
+The detector's reading depends on the crest's width. Its ladder taps are
+set for the narrowest crests to read true, so broader crests read up to
+0.3 V high. The detector and in-core reading rows stand in signoff/pending
+with that residue, together with the detector's mismatch row and the
+model's agreement at ff_hot. The model's settled code and peak from
+power-on are held against the whole core in the vswr10 bench (project rows
+model_code_agreement, 1 code at most, and model_settled_agreement, 5.81 %
+at ff_hot). The eighth run took 161.8 CPU-minutes over both signoff
+runs and 35 minutes of wall time on eight cores. Each whole-core
+run took about five minutes on one core, eight at once (datasheet, section 6). The eighth run ended in SIGNOFF FAIL, because the planted fault unscaled_replica targets detector_reading, which fails without it, so signoff judged that the fault can catch nothing. That fault now stands in signoff/pending, and the whole `.ci/run` has not been repeated since.
 
 ## 3 Use
 
@@ -111,7 +114,7 @@ Two commands set up and run everything on a fresh machine:
 
 `make typ` ends with an error while a row of the nominal bench is missed,
 because `signoff sim` then exits non-zero. At present core_reading_nominal
-is missed (0.20 V against 0.15 V at tt), so it does.
+is missed (0.24 V against 0.15 V at tt), so it does.
 
 Further targets:
 

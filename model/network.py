@@ -415,6 +415,13 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         margin_hi = np.full(count, -np.inf)
         margin_lo = np.full(count, -np.inf)
         width[:] = loop.width_grid[0]
+
+    def fold_period(width):
+        # the period's held crest against the trips at its width
+        trip_hi, trip_lo = loop.trips(width)
+        np.maximum(margin_hi, period_window - trip_hi, out=margin_hi)
+        np.maximum(margin_lo, period_window - trip_lo, out=margin_lo)
+        period_window[:] = -np.inf
     trace_times, trace_v = [], []
 
     # events, all timed from the start of the ramp
@@ -492,10 +499,7 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
         if follows and phase == steps_per_period - 1:
             width = crest_width(period_v, loop.width_level, step)
             if np.isfinite(period_window).any():
-                trip_hi, trip_lo = loop.trips(width)
-                np.maximum(margin_hi, period_window - trip_hi, out=margin_hi)
-                np.maximum(margin_lo, period_window - trip_lo, out=margin_lo)
-                period_window[:] = -np.inf
+                fold_period(width)
         if t_next > t_settled:
             np.maximum(settled_peak, v, out=settled_peak)
         if t_next > t_average:
@@ -510,12 +514,9 @@ def simulate(loads, stage, loop=None, board=None, t_end=3.3e-6, steps_per_period
             noise = rng.standard_normal((2, count)) * loop.noise
             if follows:
                 # the period the strobe falls in is held against the last whole period's width
-                trip_hi, trip_lo = loop.trips(width)
-                np.maximum(margin_hi, period_window - trip_hi, out=margin_hi)
-                np.maximum(margin_lo, period_window - trip_lo, out=margin_lo)
+                fold_period(width)
                 above_hi = margin_hi + noise[0] > 0
                 above_lo = margin_lo + noise[1] > 0
-                period_window[:] = -np.inf
                 margin_hi[:] = -np.inf
                 margin_lo[:] = -np.inf
             else:

@@ -272,14 +272,13 @@ def crest_table(path=CREST_TABLE):
     shapes = table.get("shapes") if isinstance(table, dict) else None
     if not isinstance(shapes, list) or len(shapes) < 2:
         raise BlockRunError(f"crest table {path} lists no crest shapes")
-    key = WIDTH_KEY
     rows = []
     for shape in shapes:
-        name, width = shape.get("name"), shape.get(key)
+        name, width = shape.get("name"), shape.get(WIDTH_KEY)
         if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
             raise BlockRunError(f"crest table {path}: shape without a usable name: {shape!r}")
         if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0.02 < width < 1.0:
-            raise BlockRunError(f"crest table {path}: {name} has no {key} between 0.02 and 1 ns")
+            raise BlockRunError(f"crest table {path}: {name} has no {WIDTH_KEY} between 0.02 and 1 ns")
         rows.append((name, width * 1e-9))
     return rows
 

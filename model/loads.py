@@ -123,9 +123,8 @@ def worst_phases(models, gamma_mag=VSWR10_GAMMA, phases=PHASES):
     table = {}
     for name, (stage, loop) in models.items():
         run = simulate(loads, stage, loop)
-        worst = worst_phase(phases, run.peak)
-        index = int(np.flatnonzero(np.asarray(phases, dtype=float) == worst)[0])
-        table[name] = (worst, run.peak, prediction(run, index))
+        # worst_phase takes the first of equal peaks, as argmax does
+        table[name] = (worst_phase(phases, run.peak), run.peak, prediction(run, int(np.argmax(run.peak))))
     return table
 
 

@@ -8,25 +8,22 @@ detector bench's runs of a signoff run, as a table and a small plot.
     python3 tools/detector_width.py [SPEC_FOLDER] [--png FILE]
 """
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/clesta/spec"
-TABLE = ROOT / "benches/crest_shapes.json"
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import BlockRunError, crest_table  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^(peak|reading)_(crest_\w+?)_step(\d+)_v\s*=\s*(\S+)\s*$")
 
 
 class TableError(RuntimeError):
     pass
-
-
-def shapes(path=TABLE):
-    table = json.loads(Path(path).read_text())
-    return [(shape["name"], shape["width_half_ns"]) for shape in table["shapes"]]
 
 
 def signed_errors(log):
@@ -64,7 +61,7 @@ def table_text(rows, result):
     header = f"{'shape':26s} {'half_ns':>7s}" + "".join(f" {corner:>8s}" for corner in CORNERS)
     lines = [header]
     for name, width in sorted(rows, key=lambda row: row[1]):
-        lines.append(f"{name[6:]:26s} {width:7.3f}" + "".join(f" {result[corner][name]:+8.3f}" for corner in CORNERS))
+        lines.append(f"{name[6:]:26s} {width * 1e9:7.3f}" + "".join(f" {result[corner][name]:+8.3f}" for corner in CORNERS))
     return "\n".join(lines)
 
 
@@ -73,7 +70,7 @@ def plot(rows, result, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    widths = [width * 1e3 for _, width in rows]
+    widths = [width * 1e12 for _, width in rows]
     for corner in CORNERS:
         ordered = sorted(zip(widths, [result[corner][name] for name, _ in rows]))
         axis.plot([w for w, _ in ordered], [e for _, e in ordered], marker="o", markersize=3, label=corner)
@@ -94,10 +91,10 @@ def main(argv=None):
     parser.add_argument("runs", nargs="?", default=str(RUNS), help="spec folder of a signoff run")
     parser.add_argument("--png", help="also draw the plot into this file")
     args = parser.parse_args(argv)
-    rows = shapes()
     try:
+        rows = crest_table()
         result = collect(args.runs, [name for name, _ in rows])
-    except (TableError, OSError, ValueError) as error:
+    except (TableError, BlockRunError, OSError, ValueError) as error:
         sys.exit(f"detector_width: {error}")
     print(table_text(rows, result))
     if args.png:

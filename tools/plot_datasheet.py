@@ -97,10 +97,10 @@ def main(argv=None):
     sweep_plot(runs / "model/ff_cold/model_sweep.npz", out / "model_sweep_ff_cold.png")
     cycles_plot(runs / "vswr10/tt/cycles.txt", out / "vswr10_tt_cycles.png")
     sw_plot(runs / "nominal/tt/crest.txt", runs / "vswr10/tt/crest.txt", out / "sw_waveforms_tt.png")
-    rows = detector_width.shapes()
     try:
+        rows = detector_width.crest_table()
         result = detector_width.collect(runs, [name for name, _ in rows])
-    except detector_width.TableError as error:
+    except (detector_width.TableError, detector_width.BlockRunError) as error:
         raise SystemExit(f"plot_datasheet: {error}")
     detector_width.plot(rows, result, out / "detector_width.png")
 

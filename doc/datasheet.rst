@@ -12,7 +12,9 @@ clock, two StrongARM comparators place the peak against 4.4 V and 4.7 V, and
 a search adds one bank step above 4.7 V and removes one below 4.4 V. Adding
 capacitance lowers the switch network's q, which pulls the worst mismatch
 peaks down. Every transmission starts with the whole bank on, so the switch
-is protected before the loop has measured anything.
+is protected before the loop has measured anything. An antenna that
+changes during a transmission is followed one bank step per control cycle
+(section 7).
 
 The feed coil (6.4 nH), the output filter (43 nH and 0.70 pF) and the antenna
 are board parts. Both coils are modelled with the series resistance of Q 25
@@ -49,7 +51,7 @@ Pin      Direction Level            Use
 vdd      supply    1.14 to 1.26 V   driver, comparators, phase generator, logic
 vaux     supply    3.135 to 3.465 V cascode bias, bank gate drivers, detector
 vss      ground    0 V
-rf_in    input     0 to vdd         915 MHz drive, idle low
+rf_in    input     0 to vdd         915 MHz square wave of 50 % duty, idle low
 sw       inout     up to 5.0 V      switch node, to the feed coil and the filter
 vref     input     1.0 V            reference for bias and thresholds
 clk      input     0 to vdd         10 MHz control clock
@@ -73,7 +75,9 @@ up, and raises rst_n 100 ns after rf_in starts. It lowers rst_n before it
 stops rf_in, so a gap in the drive always restarts from code 15. The
 testbenches ramp vdd, vaux and vref together from 0 V in 200 ns with clk running,
 start rf_in at 500 ns and raise rst_n at 600 ns. All times count from the
-start of that ramp.
+start of that ramp. The testbenches drive rf_in through 50 ohm with 100 ps
+edges. A longer high time raises the switch peak and lowers the
+efficiency, so the figures of section 4 hold for a 50 % duty.
 
 The control cycle is 100 ns. The comparators strobe on the rising clock
 edge, det_reset (the clock delayed by about 10 ns) clears the detector from
@@ -417,16 +421,20 @@ in each window. The benches therefore stop at 2.4 and 2.5 us.
 7 Limitations
 -------------
 
-A stopped clk freezes the code, because the specification asks for no
-clock monitor. Detector errors are untrimmed. The detector's reading depends
-on the crest's width. The ladder taps are set for the narrowest crests the
-stage makes (code 0 into a mismatched load) to read true over the corners,
-so broader crests read high: up to about 0.3 V at code 15, where the bank
-starts and the search then steps down later than it would on a true
-reading. The reading rows of the detector bench and the core miss their
-0.15 V limits by that residue (signoff/pending). From power-on into the
-review loads the loop settles at a true 4.39 to 4.42 V. At ff_cold and
-|Gamma| 0.818 at 120 deg the sg13_lv drain reaches 1.49 to 1.53 V at codes
-8 to 12 (a block bench outside CI). The comparator noise in the model is
-an estimate from .noise, because ngspice has no periodic noise analysis. signoff/pending lists each open item with
-its reason.
+A stopped clk freezes the code, because the specification asks for no clock
+monitor. An abrupt antenna change during a transmission is not covered. At
+code 0, where the loop settles into 50 ohm, the drawn stage exceeds 5.0 V
+at VSWR 10:1 near 90 deg at the fast corners, so the switch node stays
+above 5.0 V until the search has stepped up. Detector errors are untrimmed.
+The detector's reading depends on the crest's width. The ladder taps are
+set for the narrowest crests the stage makes (code 0 into a mismatched
+load) to read true over the corners, so broader crests read high: up to
+about 0.3 V at code 15, where the bank starts and the search then steps
+down later than it would on a true reading. The reading rows of the
+detector bench and the core miss their 0.15 V limits by that residue
+(signoff/pending). From power-on into the review loads the loop settles at
+a true 4.39 to 4.42 V. At ff_cold and |Gamma| 0.818 at 120 deg the sg13_lv
+drain reaches 1.49 to 1.53 V at codes 8 to 12 (a block bench outside CI).
+The comparator noise in the model is an estimate from .noise, because
+ngspice has no periodic noise analysis. signoff/pending lists each open
+item with its reason.

@@ -328,8 +328,8 @@ yet and stand in signoff/pending (antenna_change, lv_drain_120deg).
        4.85 V at ff_hot, with a first cycle of 5.25 V.
      - serious
      - D2's detector. Rows that hold the peak through a gradual antenna
-       change at every corner are not built yet, and the abrupt step is to
-       be a stated limitation.
+       change at every corner are not built yet. The abrupt step is a
+       stated limitation (datasheet, section 7).
      - none yet; signoff/pending, antenna_change
    * - D4
      - The model's detector was one straight line on a single crest shape,

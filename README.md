@@ -3,9 +3,10 @@
 Clesta is a self-protecting class-E power amplifier core for 915 MHz on IHP
 SG13G2. It is designed to deliver 13 dBm into a 50 ohm antenna from a 1.2 V
 supply and to keep its switch node at or below 5.0 V for any antenna up to
-VSWR 10:1. With its switch and bank drawn and extracted, the core delivers
-12.44 dBm at tt and at least 11.35 dBm and 48.2 % at every corner, and holds
-the VSWR 10:1 peak to 4.68 V or less at the five locked corners (section 2).
+VSWR 10:1 that is present when the transmission starts. With its switch and
+bank drawn and extracted, the core delivers 12.44 dBm at tt and at least
+11.35 dBm and 48.2 % at every corner, and holds the VSWR 10:1 peak to
+4.68 V or less at the five locked corners (section 2).
 A fixed-tuned class-E stage into such a mismatch sees its switch peak
 exceed five times VDD. Clesta instead lowers the relative resonance q of its
 switch network with a four-bit switched-capacitor bank, driven by a peak

@@ -286,7 +286,8 @@ Phase      ff_cold   ff_hot    ff_cold mid  ff_hot mid
 The drawn stage is shown below (layout/pa_stage.tcl, 260 um by 109 um). The
 bank's 15 unit columns sit between one dummy column at each edge, the sw bus
 runs on TopMetal1 over them, vss on TopMetal2 along both long edges, and the
-switch's 400 fingers lie under the middle-node plate.
+switch's 400 fingers lie under the middle-node plate. Substrate ties at both
+ends of the cascode row reach vss on TopMetal2.
 
 .. image:: plots/pa_stage_layout.png
 

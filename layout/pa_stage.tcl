@@ -233,6 +233,30 @@ rect metal5 0 [expr {$cm_y - 1.5}] $cm_x [expr {$cm_y + 1.5}]
 stack 0 [expr {$cm_y - 1.5}] $rail [expr {$cm_y + 1.5}] 5 7
 
 #------------------------------------------------------------------
+# substrate ties of the cascode
+#------------------------------------------------------------------
+# Substrate ties at both ends of the cascode row, its sources being the
+# mid node and not vss: with the row 25 um wide, no part of its active lies
+# more than 14 um from a tie (the kit's latch-up rule allows 20 um). Each
+# tie reaches vss on TopMetal2; the left one climbs above the mid plate's
+# TopMetal1, the right one below the fixed shunt.
+set tap_y0 [expr {$hv_y - $hv_finger / 2.0}]
+set tap_y1 [expr {$hv_y + $hv_finger / 2.0}]
+foreach {t0 t1 s0 s1 sy0 r0 r1} [list \
+        [expr {$hv_left - 1.9}] [expr {$hv_left - 1.3}] \
+        [expr {$hv_left - 3.3}] [expr {$hv_left - 1.3}] [expr {$cm_y + 3.9}] \
+        0 [expr {$hv_left - 1.3}] \
+        [expr {$hv_right + 1.3}] [expr {$hv_right + 1.9}] \
+        [expr {$hv_right + 1.3}] [expr {$hv_right + 3.3}] [expr {$hv_y - 2.4}] \
+        [expr {$hv_right + 1.3}] $width] {
+    rect hvpsubdiff $t0 $tap_y0 $t1 $tap_y1
+    rect hvpsubdiffcont [expr {$t0 + 0.1}] [expr {$tap_y0 + 0.1}] [expr {$t1 - 0.1}] [expr {$tap_y1 - 0.1}]
+    rect metal1 $t0 $tap_y0 $t1 $tap_y1
+    stack $s0 $sy0 $s1 [expr {$sy0 + 2.4}] 1 7
+    rect metal7 $r0 $sy0 $r1 [expr {$sy0 + 2.4}]
+}
+
+#------------------------------------------------------------------
 # fixed shunt at sw
 #------------------------------------------------------------------
 set sh_half [expr {$shunt_cap / 2.0 + 0.6}]

@@ -52,6 +52,13 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
+# Substrate tie: diffusion, its contacts inset 0.1 um, and Metal1 over it
+proc tie {diff x0 y0 x1 y1} {
+    rect $diff $x0 $y0 $x1 $y1
+    rect ${diff}cont [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
@@ -120,9 +127,7 @@ proc fet_row {device l w nf calls x0 yc dir tap} {
         set t1 [expr {$yc - $dir * ($half + 1.3)}]
         set ty0 [expr {min($t0, $t1)}]
         set ty1 [expr {max($t0, $t1)}]
-        rect $diff [expr {$x0 - 0.2}] $ty0 [expr {$last + 0.2}] $ty1
-        rect ${diff}cont [expr {$x0 - 0.1}] [expr {$ty0 + 0.1}] [expr {$last + 0.1}] [expr {$ty1 - 0.1}]
-        rect metal1 [expr {$x0 - 0.2}] $ty0 [expr {$last + 0.2}] $ty1
+        tie $diff [expr {$x0 - 0.2}] $ty0 [expr {$last + 0.2}] $ty1
         for {set c 0} {$c < $calls} {incr c} {
             set first [expr {$x0 + $c * $step}]
             for {set i 1} {$i <= $per} {incr i 2} {
@@ -242,19 +247,14 @@ stack 0 [expr {$cm_y - 1.5}] $rail [expr {$cm_y + 1.5}] 5 7
 # TopMetal1, the right one below the fixed shunt.
 set tap_y0 [expr {$hv_y - $hv_finger / 2.0}]
 set tap_y1 [expr {$hv_y + $hv_finger / 2.0}]
-foreach {t0 t1 s0 s1 sy0 r0 r1} [list \
-        [expr {$hv_left - 1.9}] [expr {$hv_left - 1.3}] \
-        [expr {$hv_left - 3.3}] [expr {$hv_left - 1.3}] [expr {$cm_y + 3.9}] \
-        0 [expr {$hv_left - 1.3}] \
-        [expr {$hv_right + 1.3}] [expr {$hv_right + 1.9}] \
-        [expr {$hv_right + 1.3}] [expr {$hv_right + 3.3}] [expr {$hv_y - 2.4}] \
-        [expr {$hv_right + 1.3}] $width] {
-    rect hvpsubdiff $t0 $tap_y0 $t1 $tap_y1
-    rect hvpsubdiffcont [expr {$t0 + 0.1}] [expr {$tap_y0 + 0.1}] [expr {$t1 - 0.1}] [expr {$tap_y1 - 0.1}]
-    rect metal1 $t0 $tap_y0 $t1 $tap_y1
-    stack $s0 $sy0 $s1 [expr {$sy0 + 2.4}] 1 7
-    rect metal7 $r0 $sy0 $r1 [expr {$sy0 + 2.4}]
-}
+set left_y [expr {$cm_y + 3.9}]
+tie hvpsubdiff [expr {$hv_left - 1.9}] $tap_y0 [expr {$hv_left - 1.3}] $tap_y1
+stack [expr {$hv_left - 3.3}] $left_y [expr {$hv_left - 1.3}] [expr {$left_y + 2.4}] 1 7
+rect metal7 0 $left_y [expr {$hv_left - 1.3}] [expr {$left_y + 2.4}]
+set right_y [expr {$hv_y - 2.4}]
+tie hvpsubdiff [expr {$hv_right + 1.3}] $tap_y0 [expr {$hv_right + 1.9}] $tap_y1
+stack [expr {$hv_right + 1.3}] $right_y [expr {$hv_right + 3.3}] [expr {$right_y + 2.4}] 1 7
+rect metal7 [expr {$hv_right + 1.3}] $right_y $width [expr {$right_y + 2.4}]
 
 #------------------------------------------------------------------
 # fixed shunt at sw
